@@ -6,9 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/bosun.toml
 SOURCES := $(wildcard spice/*.sp)
 TOP_NETS := rfin vout en slp5 slp4 slp3 slp2 slp1 slp0 icp5 icp4 icp3 icp2 icp1 icp0 cmp_ref cmp_clk cmp_out vcc vdd12 0
-PROBED := benches/chain.sp benches/enable.sp benches/startup.sp
+PROBED := benches/startup.sp
 
-.PHONY: all check build probes probes-check test signoff pending sim-%
+.PHONY: all check build probes probes-check test signoff pending convergence sim-%
 
 all: build
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
@@ -47,3 +47,7 @@ sim-%: build
 
 block-%: build
 	$(SIGNOFF) sim benches/blocks.toml $* --corner $(or $(CORNER),tt)
+
+# RF integration method and step against trapezoidal integration at 10 ps, a record outside CI
+convergence: build
+	$(SIGNOFF) sim benches/blocks.toml convergence --corner tt

@@ -1,4 +1,4 @@
-* outstep: output amplifier settling after detector current and intercept code steps, carrier ripple
+* outstep: output amplifier settling after 10 dB detector steps and intercept code steps, carrier ripple
 
 * Bias currents as the bias block will deliver them: a bandgap and a PTAT voltage over rppd, so they follow the
 * corner's sheet resistance and its temperature coefficient.
@@ -14,25 +14,27 @@ vmpt mpt 0 0
 fpt vcc iptoa vmpt 1
 .ends oabias
 
-* Static code from VCC logic levels through 1 kohm
-.subckt code6 b5 b4 b3 b2 b1 b0 vcc params: code=32
-rh5 vcc b5 {1k + 1e9*(1 - (floor(code/32) - 2*floor(code/64)))}
-rh4 vcc b4 {1k + 1e9*(1 - (floor(code/16) - 2*floor(code/32)))}
-rh3 vcc b3 {1k + 1e9*(1 - (floor(code/8) - 2*floor(code/16)))}
-rh2 vcc b2 {1k + 1e9*(1 - (floor(code/4) - 2*floor(code/8)))}
-rh1 vcc b1 {1k + 1e9*(1 - (floor(code/2) - 2*floor(code/4)))}
-rh0 vcc b0 {1k + 1e9*(1 - (code - 2*floor(code/2)))}
-rl5 b5 0 {1k + 1e9*(floor(code/32) - 2*floor(code/64))}
-rl4 b4 0 {1k + 1e9*(floor(code/16) - 2*floor(code/32))}
-rl3 b3 0 {1k + 1e9*(floor(code/8) - 2*floor(code/16))}
-rl2 b2 0 {1k + 1e9*(floor(code/4) - 2*floor(code/8))}
-rl1 b1 0 {1k + 1e9*(floor(code/2) - 2*floor(code/4))}
-rl0 b0 0 {1k + 1e9*(code - 2*floor(code/2))}
-.ends code6
-
-* One amplifier with its loads; the detector current is pulled out of sum by the bench
-.subckt oastep sum vout en vcc c5 c4 c3 c2 c1 c0 params: slope=32
-xs s5 s4 s3 s2 s1 s0 vcc code6 code={slope}
+* One amplifier with its loads. The slope code comes straight from 1.2 V logic pins, the intercept bits from
+* VCC push-pull drivers; both through 1 kohm. Bits 3 to 0 of the intercept stay low.
+.subckt oastep sum vout i5 i4 en vcc params: slope=32
+vs5 s5s 0 {vdd_dig*(floor(slope/32) - 2*floor(slope/64))}
+vs4 s4s 0 {vdd_dig*(floor(slope/16) - 2*floor(slope/32))}
+vs3 s3s 0 {vdd_dig*(floor(slope/8) - 2*floor(slope/16))}
+vs2 s2s 0 {vdd_dig*(floor(slope/4) - 2*floor(slope/8))}
+vs1 s1s 0 {vdd_dig*(floor(slope/2) - 2*floor(slope/4))}
+vs0 s0s 0 {vdd_dig*(slope - 2*floor(slope/2))}
+rs5 s5s s5 1k
+rs4 s4s s4 1k
+rs3 s3s s3 1k
+rs2 s2s s2 1k
+rs1 s1s s1 1k
+rs0 s0s s0 1k
+rc5 i5 c5 1k
+rc4 i4 c4 1k
+rc3 0 c3 1k
+rc2 0 c2 1k
+rc1 0 c1 1k
+rc0 0 c0 1k
 xb ibgoa iptoa iboa vcc oabias
 csum sum 0 1p
 rload vout 0 10k
@@ -44,111 +46,81 @@ vcc vcc 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
 
-* detector current steps, 20 to 170 uA at 100 ns and back at 700 ns
-.param tup = 100n
-* The intercept code keeps VOUT above 0.2 V at 20 uA: 32, 16 and 0 for SLP = 0, 32 and 63.
-xk32 k5 k4 k3 k2 k1 k0 vcc code6 code=32
-xk16 l5 l4 l3 l2 l1 l0 vcc code6 code=16
-xk0 m5 m4 m3 m2 m1 m0 vcc code6 code=0
-idet0 sum0 0 pulse(20u 170u {tup} 1n 1n 599n 2u)
-xa0 sum0 vo0 en vcc k5 k4 k3 k2 k1 k0 oastep slope=0
-idet32 sum32 0 pulse(20u 170u {tup} 1n 1n 599n 2u)
-xa32 sum32 vo32 en vcc l5 l4 l3 l2 l1 l0 oastep slope=32
-idet63 sum63 0 pulse(20u 170u {tup} 1n 1n 599n 2u)
-xa63 sum63 vo63 en vcc m5 m4 m3 m2 m1 m0 oastep slope=63
+* Step sequence, one 200 ns window a step:
+*   50n  detector 70 to 103 uA (10 dB at mid scale, VOUT 0.8 to 1.0 V at codes 32), 250n back
+*   700n detector 180 to 213 uA (10 dB at the top, VOUT up to 1.83 V at SLP = 63), 900n back
+*   1350n ICP 32 to 48, 1550n back, 1750n 32 to 16 (MSB off, bit 4 on), 1950n back, 2150n 32 to 0, 2350n back
+* The detector moves to 180 uA at 450n and to 103 uA at 1100n without a measurement.
+.param tr = 1n
+.param te = 200p
+vdet det 0 pwl(0 70u 50n 70u {50n+tr} 103u 250n 103u {250n+tr} 70u 450n 70u {450n+tr} 180u
++ 700n 180u {700n+tr} 213u 900n 213u {900n+tr} 180u 1100n 180u {1100n+tr} 103u)
+vi5 i5 0 pwl(0 {vdd} 1750n {vdd} {1750n+te} 0 1950n 0 {1950n+te} {vdd} 2150n {vdd} {2150n+te} 0
++ 2350n 0 {2350n+te} {vdd})
+vi4 i4 0 pwl(0 0 1350n 0 {1350n+te} {vdd} 1550n {vdd} {1550n+te} 0 1750n 0 {1750n+te} {vdd}
++ 1950n {vdd} {1950n+te} 0)
 
-* intercept code 24 to 40 at 100 ns and back at 700 ns, VCC logic with 200 ps edges through 1 kohm
-vi5 i5s 0 pulse(0 {vdd} {tup} 200p 200p 600n 2u)
-vi4 i4s 0 pulse({vdd} 0 {tup} 200p 200p 600n 2u)
-ri5 i5s i5 1k
-ri4 i4s i4 1k
-xi j5 j4 i3 i2 i1 i0 vcc code6 code=8
-idetc sumc 0 100u
-xac sumc voc en vcc i5 i4 i3 i2 i1 i0 oastep slope=32
+* detector current into each amplifier, copied from vdet's voltage
+gd0 sum0 0 det 0 1
+xa0 sum0 vo0 i5 i4 en vcc oastep slope=0
+gd32 sum32 0 det 0 1
+xa32 sum32 vo32 i5 i4 en vcc oastep slope=32
+gd63 sum63 0 det 0 1
+xa63 sum63 vo63 i5 i4 en vcc oastep slope=63
 
-* carrier ripple, 100 uA peak at 4.8 GHz on top of 100 uA, run on its own afterwards
-idetr sumr 0 100u
-irip sumr 0 sin(0 0 4.8g)
-xar sumr vor en vcc l5 l4 l3 l2 l1 l0 oastep slope=32
+* carrier ripple on the SLP = 32 amplifier, switched on for the second run only
+irip sum32 0 sin(0 0 4.8g)
 
 .control
-save v(vo0) v(vo32) v(vo63) v(voc) v(vor)
-tran 0.1n 1300n
-
-* settling: last time VOUT is more than 1 mV off the value it holds just before the next step
-meas tran fin_up_vo0 find v(vo0) at = 690n
-meas tran fin_dn_vo0 find v(vo0) at = 1290n
-let err_up_vo0 = abs(v(vo0) - fin_up_vo0)
-let err_dn_vo0 = abs(v(vo0) - fin_dn_vo0)
-let t_up_vo0 = -1
-let t_dn_vo0 = -1
-meas tran t_up_vo0 when err_up_vo0 = 1m cross = last from = 100n to = 690n
-meas tran t_dn_vo0 when err_dn_vo0 = 1m cross = last from = 700n to = 1290n
-if t_up_vo0 < 0 or t_dn_vo0 < 0
-  echo "ERROR: outstep: no settling crossing on vo0"
+save v(vo0) v(vo32) v(vo63)
+tran 0.1n 2550n
+let tlast = time[length(time) - 1]
+if tlast < 2549n
+  echo "ERROR: outstep: transient stopped early"
   quit 1
 end
-let up_vo0_ns = (t_up_vo0 - 100n) / 1n
-let dn_vo0_ns = (t_dn_vo0 - 700n) / 1n
-let step_vo0_v = fin_up_vo0 - fin_dn_vo0
 
-meas tran fin_up_vo32 find v(vo32) at = 690n
-meas tran fin_dn_vo32 find v(vo32) at = 1290n
-let err_up_vo32 = abs(v(vo32) - fin_up_vo32)
-let err_dn_vo32 = abs(v(vo32) - fin_dn_vo32)
-let t_up_vo32 = -1
-let t_dn_vo32 = -1
-meas tran t_up_vo32 when err_up_vo32 = 1m cross = last from = 100n to = 690n
-meas tran t_dn_vo32 when err_dn_vo32 = 1m cross = last from = 700n to = 1290n
-if t_up_vo32 < 0 or t_dn_vo32 < 0
-  echo "ERROR: outstep: no settling crossing on vo32"
-  quit 1
+* settling: last time VOUT is more than 1 mV off the mean of the last 20 ns of its window
+compose starts values 50n 250n 700n 900n 1350n 1550n 1750n 1950n 2150n 2350n
+let settle_ns = 0
+foreach slope 0 32 63
+  let k = 0
+  foreach case det_mid_up det_mid_down det_top_up det_top_down icp_32_48 icp_48_32 icp_32_16 icp_16_32 icp_32_0 icp_0_32
+    let tstep = starts[k]
+    let tfin = tstep + 180n
+    let tend = tstep + 199n
+    let tpre = tstep - 20n
+    let vfinal = -1
+    let vbefore = -1
+    meas tran vfinal avg v(vo{$slope}) from=$&tfin to=$&tend
+    meas tran vbefore avg v(vo{$slope}) from=$&tpre to=$&tstep
+    if vfinal < 0 or vbefore < 0
+      echo "ERROR: outstep: no final value for $case at SLP = $slope"
+      quit 1
+    end
+    if abs(vfinal - vbefore) < 50m
+      echo "ERROR: outstep: $case at SLP = $slope moved VOUT by less than 50 mV"
+      quit 1
+    end
+    let err = abs(v(vo{$slope}) - vfinal)
+    let tset = -1
+    meas tran tset when err = 1m cross = last from=$&tstep to=$&tfin
+    if tset < 0
+      echo "ERROR: outstep: no settling crossing for $case at SLP = $slope"
+      quit 1
+    end
+    let settle_{$case}_slp{$slope}_ns = (tset - tstep) / 1n
+    print settle_{$case}_slp{$slope}_ns
+    let settle_ns = max(settle_ns, settle_{$case}_slp{$slope}_ns)
+    let k = k + 1
+  end
 end
-let up_vo32_ns = (t_up_vo32 - 100n) / 1n
-let dn_vo32_ns = (t_dn_vo32 - 700n) / 1n
-let step_vo32_v = fin_up_vo32 - fin_dn_vo32
-
-meas tran fin_up_vo63 find v(vo63) at = 690n
-meas tran fin_dn_vo63 find v(vo63) at = 1290n
-let err_up_vo63 = abs(v(vo63) - fin_up_vo63)
-let err_dn_vo63 = abs(v(vo63) - fin_dn_vo63)
-let t_up_vo63 = -1
-let t_dn_vo63 = -1
-meas tran t_up_vo63 when err_up_vo63 = 1m cross = last from = 100n to = 690n
-meas tran t_dn_vo63 when err_dn_vo63 = 1m cross = last from = 700n to = 1290n
-if t_up_vo63 < 0 or t_dn_vo63 < 0
-  echo "ERROR: outstep: no settling crossing on vo63"
-  quit 1
-end
-let up_vo63_ns = (t_up_vo63 - 100n) / 1n
-let dn_vo63_ns = (t_dn_vo63 - 700n) / 1n
-let step_vo63_v = fin_up_vo63 - fin_dn_vo63
-
-meas tran fin_up_voc find v(voc) at = 690n
-meas tran fin_dn_voc find v(voc) at = 1290n
-let err_up_voc = abs(v(voc) - fin_up_voc)
-let err_dn_voc = abs(v(voc) - fin_dn_voc)
-let t_up_voc = -1
-let t_dn_voc = -1
-meas tran t_up_voc when err_up_voc = 1m cross = last from = 100n to = 690n
-meas tran t_dn_voc when err_dn_voc = 1m cross = last from = 700n to = 1290n
-if t_up_voc < 0 or t_dn_voc < 0
-  echo "ERROR: outstep: no settling crossing on voc"
-  quit 1
-end
-let up_voc_ns = (t_up_voc - 100n) / 1n
-let dn_voc_ns = (t_dn_voc - 700n) / 1n
-let step_voc_v = fin_up_voc - fin_dn_voc
-print up_vo0_ns dn_vo0_ns up_vo32_ns dn_vo32_ns up_vo63_ns dn_vo63_ns up_voc_ns dn_voc_ns
-print step_vo0_v step_vo32_v step_vo63_v step_voc_v
-let settle_ns = max(max(max(up_vo0_ns, dn_vo0_ns), max(up_vo32_ns, dn_vo32_ns)), max(up_vo63_ns, dn_vo63_ns))
-let settle_code_ns = max(up_voc_ns, dn_voc_ns)
-print settle_ns settle_code_ns
+print settle_ns
 
 alter @irip[sin] = [ 0 100u 4.8g ]
 tran 4p 15n 10n
-meas tran rip_max max v(vor) from = 12n to = 15n
-meas tran rip_min min v(vor) from = 12n to = 15n
+meas tran rip_max max v(vo32) from = 12n to = 15n
+meas tran rip_min min v(vo32) from = 12n to = 15n
 let ripple_mv = (rip_max - rip_min) / 1m
 print ripple_mv
 .endc

@@ -37,7 +37,7 @@ xrd3 d2 d3 0 rppd w=2u l=11u
 .control
 * begin vce saves (written by benches/vce_probes.py)
 * 58 npn13G2 below xdut (bosun_top)
-save v(xdut.xbias.vq1) v(xdut.xbias.vq2) v(xdut.xbias.vq3) v(xdut.xchain.fa) v(xdut.xchain.fb) v(xdut.xchain.o1n)
+save v(xdut.xbias.c4) v(xdut.xbias.vq1) v(xdut.xbias.vq2) v(xdut.xchain.fa) v(xdut.xchain.fb) v(xdut.xchain.o1n)
 save v(xdut.xchain.o1p) v(xdut.xchain.o2n) v(xdut.xchain.o2p) v(xdut.xchain.o3n) v(xdut.xchain.o3p) v(xdut.xchain.o4n)
 save v(xdut.xchain.o4p) v(xdut.xchain.o5n) v(xdut.xchain.o5p) v(xdut.xchain.o6n) v(xdut.xchain.o6p) v(xdut.xchain.xa1.tail)
 save v(xdut.xchain.xa2.tail) v(xdut.xchain.xa3.tail) v(xdut.xchain.xa4.tail) v(xdut.xchain.xa5.tail) v(xdut.xchain.xa6.tail) v(xdut.xchain.xd0.tail)
@@ -48,7 +48,7 @@ set vce_where = none
 * end vce saves
 save time v(vcc) v(vout) i(vcc) i(vcc_bias) v(vstg_b) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vmd)
 save v(xdut.biasn) v(xdut.vstg)
-tran 1n 4u 0 5n
+tran 1n 3u 0 5n
 
 * bias currents within 5 % of their end values, and no drift over the last 200 steps
 let n = length(time)
@@ -131,10 +131,10 @@ if vce_this > $vce_peak
   set vce_peak = "$&vce_this"
   set vce_where = xdut.xbias.xq2h
 end
-let vce_this = vecmax(v(xdut.xbias.vq3) - 0)
+let vce_this = vecmax(v(xdut.xbias.c4) - 0)
 if vce_this > $vce_peak
   set vce_peak = "$&vce_this"
-  set vce_where = xdut.xbias.xq3
+  set vce_where = xdut.xbias.xq4
 end
 let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
 if vce_this > $vce_peak
@@ -382,9 +382,9 @@ echo "vce_at: $vce_where"
 
 * VDD12 absent: the EN pin is driven high, yet the part must stay off
 alter vdd12 dc = 0
-tran 1n 4u 0 5n
+tran 1n 2u 0 5n
 let itop = -(i(vcc) + i(vcc_bias))
-meas tran idd_off avg itop from=3.5u to=4u
+meas tran idd_off avg itop from=1.5u to=2u
 let idd_off_ua = idd_off * 1e6
 echo "idd_off_ua = $&idd_off_ua"
 rusage time

@@ -96,3 +96,94 @@ names the bench; whether the row is met at each corner is in signoff/pending and
        The detectors after the cells use the same kind of midpoint, since the base current of the cells drops 13 mV
        across the bias resistors.
      - chain bench at 0 dBm; the model comparison at 0 dBm waits for the model
+
+Review of the first circuit
+---------------------------
+
+The whole circuit at typical was read against the plan, and the replica loop was run under 30 mismatch samples
+with its gain measured by reversing the copy's input. A reviewer then checked the revised replica and simulation
+budget by hand against the kit's model files, and a convergence run of the readings added RV-12. Entries whose
+fix is not built yet say so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV-1
+     - The copy-cell figure divided the copy's output by its input with the loop closed, which the loop holds at
+       the divider ratio whatever the copy's offset. By input reversal the first copy has 4.5 % sigma.
+     - serious
+     - The figure becomes the copy's own gain by input reversal at the held bias, and the copy a quarter-current
+       array of at least 128 Nx = 1 instances a side. Not built yet: the replica bench still prints the
+       loop-tracking ratio, and the row copy_gain_mismatch is open in signoff/pending.
+     - replica bench at three corners with 30 samples (after the change)
+   * - RV-2
+     - The trim search kept bits with VOUT 9 to 12 mV below CMP_REF, so the intercept at typical was +1.15 dB.
+     - serious
+     - The trim bench prints every strobe with VOUT minus CMP_REF and the comparator's answer. The comparator is
+       being reworked for kickback and hysteresis into the 1 kohm CMP_REF source.
+     - trim bench (decision lines, intercept_err_db), comparator block bench
+   * - RV-3
+     - CI took 97 of 120 minutes before any corner closed.
+     - serious
+     - The simulation budget: fewer devices, 100 ns readings, one carrier run a bench after a cheap supply ramp,
+       shorter enable runs. .ci/run prints wall and CPU time.
+     - .ci/run
+   * - RV-4
+     - No whole-circuit operating point at the fast corner (npn13G2 self-heating NaN in the first iteration).
+     - serious
+     - Every whole-circuit bench ramps the supplies from 0 V in a gear transient, writes the settled state, and
+       starts its carrier run from it through ``.ic``.
+     - chain, enable, trim, idd and noise at fast
+   * - RV-5
+     - The slow corner's -20 dBm run stopped with "timestep too small" at the copy cell.
+     - moderate
+     - The stop came with gear integration after ``optran``; the new benches start from the ramped state.
+     - chain at slow
+   * - RV-6
+     - EN to VOUT within 1 dB took 1.4 to 1.7 us through deliberate RC delays.
+     - moderate
+     - The bias block and error amplifier were rebuilt for a fast enable, the detector-tail gate filter was
+       removed, and the output amplifier's reference is being made faster.
+     - enable bench at every corner, enstep block bench
+   * - RV-7
+     - A scaled copy carries none of the chain pair's emitter resistance, so the chain cell drifts 0.13 dB low at
+       -40 C after a 27 C trim.
+     - serious
+     - To be built with the copy array: the replica bench prints the chain cell's gain against its 27 C value.
+     - replica bench at slow and fast (after the change)
+   * - RV-8
+     - The first budget did not add up for the copy array's 256 devices.
+     - serious
+     - The budget is restated in CPU time as well as minutes.
+     - .ci/run (wall and CPU time)
+   * - RV-9
+     - One settling cycle and slow ICP edges leave up to 0.9 of a step at the strobe.
+     - serious
+     - Two settling cycles and one strobe cycle a bit at 20 MHz; the ICP pins keep push-pull shifters, and only
+       the static SLP pins lose theirs.
+     - trim bench, decision lines
+   * - RV-10
+     - A 1 us no-carrier phase ends while the bias is still within 5 % of final.
+     - serious
+     - Every whole-circuit bench holds the ramp until VOUT moves less than 0.3 mV over 200 ns and fails if that
+       has not happened by 3 us.
+     - every whole-circuit bench, tests/test_wholecircuit.py
+   * - RV-11
+     - A single-pole tail that meets 1 dB at 1 us still moves 9.4 mV later, so a flatness check would void runs.
+     - moderate
+     - Enable runs of 1.2 us judged against a 1 dB band, void unless VOUT is flat within 2 mV over the last
+       300 ns.
+     - enable bench
+   * - RV-12
+     - Gear integration at 40 ps reads every level about 15 mV low.
+     - serious
+     - Carrier runs use trapezoidal integration at 30 ps (1.7 mV below a 10 ps trapezoidal run at -30 dBm). At
+       85 C with bcs HBT models trapezoidal runs stop on an npn13G2 self-heating NaN, and those runs use gear at
+       10 ps (1.4 mV low in the review's convergence run).
+     - every carrier run; the convergence make target is not built yet

@@ -2,13 +2,9 @@
 .subckt bosun_top rfin vout en slp5 slp4 slp3 slp2 slp1 slp0 icp5 icp4 icp3 icp2 icp1 icp0
 + cmp_ref cmp_clk cmp_out vcc vdd12 gnd
 * logic inputs to VCC levels; EN keeps the part off while VDD12 is absent
+* The SLP pins need no shifter: they are static, and a 1.2 V level turns the slope switch drivers on against
+* their high-ohmic pull-ups.
 xlen en en_h vdd12 vcc gnd level_up
-xls5 slp5 slp5_h vdd12 vcc gnd level_code
-xls4 slp4 slp4_h vdd12 vcc gnd level_code
-xls3 slp3 slp3_h vdd12 vcc gnd level_code
-xls2 slp2 slp2_h vdd12 vcc gnd level_code
-xls1 slp1 slp1_h vdd12 vcc gnd level_code
-xls0 slp0 slp0_h vdd12 vcc gnd level_code
 xli5 icp5 icp5_h vdd12 vcc gnd level_code
 xli4 icp4 icp4_h vdd12 vcc gnd level_code
 xli3 icp3 icp3_h vdd12 vcc gnd level_code
@@ -21,7 +17,7 @@ xlclk cmp_clk clk_h vdd12 vcc gnd level_up
 xbias en_h vstg ipdiv ibgdet ibgoa iptoa iboa ibea ibcmp vcc gnd bias
 xrep biasn ipdiv ibea en_h vcc gnd replica
 xchain rfin sum biasn vstg ibgdet vcc gnd chain
-xout sum vout slp5_h slp4_h slp3_h slp2_h slp1_h slp0_h icp5_h icp4_h icp3_h icp2_h icp1_h icp0_h
+xout sum vout slp5 slp4 slp3 slp2 slp1 slp0 icp5_h icp4_h icp3_h icp2_h icp1_h icp0_h
 + ibgoa iptoa iboa en_h vcc gnd outamp
 
 * trim comparator

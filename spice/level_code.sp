@@ -1,12 +1,11 @@
-* 1.2 V to VCC level shifter for static code pins
+* 1.2 V to VCC level shifter for the intercept code pins
 .subckt level_code in out vdd12 vcc gnd
 * input inverter, 1.2 V side
 xinp inb in vdd12 vdd12 sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
 xinn inb in gnd gnd sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.7u pd=1.7u
 
 * pull-downs and latch
-* Six devices only: the codes are static while the part runs, and the whole-circuit
-* transients pay for every device at each time point.
+* Six devices only: the whole-circuit transients pay for every device at each time point.
 xna a in gnd gnd sg13_hv_nmos w=6u l=0.45u as=2.3p ad=2.3p ps=13u pd=13u      ; beats the latch PMOS at 1.08 V gate drive, -40 C
 xnb out inb gnd gnd sg13_hv_nmos w=6u l=0.45u as=2.3p ad=2.3p ps=13u pd=13u
 xpa a out vcc vcc sg13_hv_pmos w=0.6u l=1u as=0.3p ad=0.3p ps=2.2u pd=2.2u

@@ -6,29 +6,32 @@ xcore sum sum vout slp5 slp4 slp3 slp2 slp1 slp0 icp5 icp4 icp3 icp2 icp1 icp0 i
 
 * The op amp's inverting input has its own pin (inn) so that the loop-gain testbench can open the loop there.
 * VOUT = V_REF + R_F * (I_det - I_fixed - (ICP + 1/2) * I_step) + R_F * 3 * (I_PTAT - I_BG), a higher ICP lowers VOUT.
+* There is no enable device: with EN low the bias block stops ibgoa, iptoa and iboa, and every mirror here follows.
 .subckt outamp_core sum inn vout slp5 slp4 slp3 slp2 slp1 slp0 icp5 icp4 icp3 icp2 icp1 icp0 ibgoa iptoa iboa en
 + vcc gnd
 cwire_sum sum gnd 5f
 cwire_vout vout gnd 5f
 
-* bandgap current input
-xmbg ibgoa ibgoa gnd gnd sg13_hv_nmos w=2u l=8u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmbgm cg ibgoa gnd gnd sg13_hv_nmos w=2u l=8u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 10 uA into the PMOS master
-xmbom pb ibgoa gnd gnd sg13_hv_nmos w=2u l=8u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 10 uA into the op amp bias
-* The cascode gate sits on the op amp's tail, V_REF plus one PMOS gate voltage, so the copy's drain no longer
-* follows VCC (uncascoded it moved V_REF and the offset current by 1.5 % over 2.7 to 3.6 V).
-xmbgc g2 tail cg gnd sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* bandgap current to the PMOS master
+* A cascode keeps the copy's drain off VCC (uncascoded it moved V_REF and the offset current by 1.5 % over 2.7
+* to 3.6 V). Its gate is the stacked input diode, since a gate on the op amp's tail made the master wait for V_REF
+* and V_REF for the master: the whole circuit then took 1.5 us to start it.
+xmbgd ibgoa ibgoa ibm gnd sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmbg ibm ibm gnd gnd sg13_hv_nmos w=2u l=8u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbgm cg ibm gnd gnd sg13_hv_nmos w=2u l=8u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbgc g2 ibgoa cg gnd sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * PMOS cascode master, 2.5 uA a unit
 xmpm1 g1 g1 vcc vcc sg13_hv_pmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmpm2 g2 g2 g1 vcc sg13_hv_pmos w=4u l=1u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpmoff g1 en vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* reference for the summing node, 10 uA through rppd
-xmr1 xr g1 vcc vcc sg13_hv_pmos w=4u l=2u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmr2 vref g2 xr vcc sg13_hv_pmos w=4u l=1u m=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xrref vref gnd gnd rppd w=1u l=389.3u                ; V_REF about 1.0 V, fine intercept adjustment (100 ohm is 1 mV)
-xcref vref gnd cap_cmim w=36u l=36u                 ; 2 pF, 0.2 us so the reference settles well inside 2 us
+* reference for the summing node, 30 uA through rppd
+* A third of the old resistor at three times the current gives V_REF 9 to 15 ns of time constant, so a kick
+* from the input pair is gone long before a reading. The length is 0.2 % longer to hold the old intercept.
+xmr1 xr g1 vcc vcc sg13_hv_pmos w=4u l=2u m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmr2 vref g2 xr vcc sg13_hv_pmos w=4u l=1u m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrref vref gnd gnd rppd w=1u l=390u m=3
+xcref vref gnd cap_cmim w=12u l=12u                 ; 0.22 pF
 
 * fixed intercept offset and the bandgap half of the temperature term into the summing node
 * One unit is 2.5 uA, 15 mV at SLP = 32.
@@ -36,39 +39,37 @@ xmoff1 xo g1 vcc vcc sg13_hv_pmos w=4u l=2u m=66 as=1.36p ad=1.36p ps=8.68u pd=8
 xmoff2 sum g2 xo vcc sg13_hv_pmos w=4u l=1u m=66 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * temperature term, 3 * I_PTAT out of the summing node
-xmpt iptoa iptoa gnd gnd sg13_hv_nmos w=2u l=8u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; also the steering gate line, about 1.1 V
+xmpt iptoa iptoa gnd gnd sg13_hv_nmos w=2u l=8u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; also the dump gate line, about 1.1 V
 xmpts sum iptoa gnd gnd sg13_hv_nmos w=2u l=8u m=12 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; 30 uA PTAT out
 
 * intercept ladder
-* The sinks hang on their own bandgap feed (iboa), so a code step cannot reach V_REF or the offset current.
-* Each sink is steered to the summing node while its bit is low, and to VCC while it is high. The summing-node
-* side has a fixed gate on the PTAT diode, about 1.1 V, so no inverter is needed: a high bit lifts the shared
-* drain to VCC minus one gate voltage, and that side is then held off from the summing node too. A gate on the
-* tail (1.9 V) was tried first and conducted from the lifted drain back into the summing node.
-xmc iboa iboa gnd gnd sg13_hv_nmos w=2u l=4u m=29 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; 0.345 uA a unit, ladder step is 3 units
-xmc0 dc0 iboa gnd gnd sg13_hv_nmos w=2u l=4u m=3 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmc1 dc1 iboa gnd gnd sg13_hv_nmos w=2u l=4u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmc2 dc2 iboa gnd gnd sg13_hv_nmos w=2u l=4u m=12 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmc3 dc3 iboa gnd gnd sg13_hv_nmos w=2u l=4u m=24 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmc4 dc4 iboa gnd gnd sg13_hv_nmos w=2u l=4u m=48 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmc5 dc5 iboa gnd gnd sg13_hv_nmos w=2u l=4u m=96 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsc0 sum iptoa dc0 gnd sg13_hv_nmos w=2u l=0.45u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsc1 sum iptoa dc1 gnd sg13_hv_nmos w=2u l=0.45u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsc2 sum iptoa dc2 gnd sg13_hv_nmos w=2u l=0.45u m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsc3 sum iptoa dc3 gnd sg13_hv_nmos w=2u l=0.45u m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsc4 sum iptoa dc4 gnd sg13_hv_nmos w=2u l=0.45u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsc5 sum iptoa dc5 gnd sg13_hv_nmos w=2u l=0.45u m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdc0 vcc icp0 dc0 gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdc1 vcc icp1 dc1 gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdc2 vcc icp2 dc2 gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdc3 vcc icp3 dc3 gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdc4 vcc icp4 dc4 gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xdc5 vcc icp5 dc5 gnd sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* A low bit connects its sink to the summing node through a PMOS whose body is the summing node (one n-well for
+* all six). The big bits are steered: while the bit is high an NMOS on the 1.1 V PTAT line feeds the sink from
+* VCC, so its drain moves only between 0.3 and 0.95 V and the sink never drops into triode. An MSB sink that
+* does kicks the shared gate line by 36 mV. The three small bits keep no dump, since their kick is a few percent
+* of the MSB's.
+* Units are small (0.75 um2) to keep the gate line near 10 ns, at about 10 % of current mismatch a unit.
+xmc iboa iboa gnd gnd sg13_hv_nmos w=0.511u l=1.5u m=30 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; 0.345 uA a unit, 2.2 % wider to hold the old step
+xmc0 dc0 iboa gnd gnd sg13_hv_nmos w=0.5u l=1.5u m=3 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmc1 dc1 iboa gnd gnd sg13_hv_nmos w=0.5u l=1.5u m=6 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmc2 dc2 iboa gnd gnd sg13_hv_nmos w=0.5u l=1.5u m=12 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmc3 dc3 iboa gnd gnd sg13_hv_nmos w=0.5u l=1.5u m=24 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmc4 dc4 iboa gnd gnd sg13_hv_nmos w=0.5u l=1.5u m=48 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmc5 dc5 iboa gnd gnd sg13_hv_nmos w=0.5u l=1.5u m=96 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xsc0 dc0 icp0 sum sum sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsc1 dc1 icp1 sum sum sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsc2 dc2 icp2 sum sum sg13_hv_pmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xsc3 dc3 icp3 sum sum sg13_hv_pmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xsc4 dc4 icp4 sum sum sg13_hv_pmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xsc5 dc5 icp5 sum sum sg13_hv_pmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.7u pd=32.7u    ; 33 uA with 1 V of gate drive at slow and cold
+xdc3 vcc iptoa dc3 gnd sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xdc4 vcc iptoa dc4 gnd sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u
+xdc5 vcc iptoa dc5 gnd sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.7u pd=32.7u
 
 * feedback resistor and slope ladder
 * A segment of 2^k steps is lengthened by one switch on-resistance (10 ohm), so it adds exactly 2^k steps when
 * its switch opens and no always-on dummies are needed.
-xcf vout sum cap_cmim w=31.6u l=31.6u              ; 1.5 pF
+xcf vout sum cap_cmim w=22.9u l=22.9u              ; 0.8 pF, pole near 33 MHz at SLP = 32
 xrbase vout n6 gnd rppd w=4u l=69.05u               ; 96 steps less six on-resistances
 xr5a n6 r5a gnd rppd w=4u l=2.652u                  ; unit of 4 steps, 189 ohm
 xr5b r5a r5b gnd rppd w=4u l=2.652u
@@ -101,7 +102,8 @@ xss1 n1 sb1 n2 gnd sg13_hv_nmos w=200u l=0.45u ng=10 as=44p ad=38p ps=244u pd=20
 xss0 sum sb0 n1 gnd sg13_hv_nmos w=200u l=0.45u ng=10 as=44p ad=38p ps=244u pd=204u
 
 * switch drivers
-* One NMOS with a 1 Mohm pull-up to EN: the codes are static, and with EN low the pull-ups carry nothing.
+* One NMOS with a 1 Mohm pull-up to EN. The gates take the 1.2 V slope pins directly: at 1.08 V, slow and -40 C
+* a driver still sinks about 15 uA against the 3 uA of its pull-up.
 xis0 sb0 slp0 gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xis1 sb1 slp1 gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xis2 sb2 slp2 gnd gnd sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -115,26 +117,26 @@ xrs3 en sb3 gnd rhigh w=0.5u l=340u
 xrs4 en sb4 gnd rhigh w=0.5u l=340u
 xrs5 en sb5 gnd rhigh w=0.5u l=340u
 
-* op amp bias, 10 uA
-xmpb pb pb vcc vcc sg13_hv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xmpboff pb en vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* input stage
-xmtail tail pb vcc vcc sg13_hv_pmos w=4u l=1u m=12 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xm1 d1 vref tail tail sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u          ; 0.7 mV sigma at 40 um2
-xm2 d2 inn tail tail sg13_hv_pmos w=40u l=1u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u
-xm3 d1 d2 gnd gnd sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u
-xm4 d2 d2 gnd gnd sg13_hv_nmos w=16u l=1u as=5.44p ad=5.44p ps=32.7u pd=32.7u
+* input stage, tail on the master line
+xmtail tail g1 vcc vcc sg13_hv_pmos w=4u l=1u m=14 as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; about 80 uA
+xm1 d1 vref tail tail sg13_hv_pmos w=80u l=0.5u ng=8 as=15p ad=14p ps=100u pd=90u    ; near weak inversion for gm, 0.7 mV sigma
+xm2 d2 inn tail tail sg13_hv_pmos w=80u l=0.5u ng=8 as=15p ad=14p ps=100u pd=90u
+xm3 d1 d2 gnd gnd sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xm4 d2 d2 gnd gnd sg13_hv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * output stage
-* The PMOS gate is biased from pb through 200 kohm and driven from d1 through 2 pF, so the PMOS pushes on fast
-* rising steps instead of leaving them to its standing current.
-xm6 vout d1 gnd gnd sg13_hv_nmos w=128u l=1u ng=8 as=34p ad=30p ps=280u pd=240u
-xm7 vout pg vcc vcc sg13_hv_pmos w=4u l=1u m=48 as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; 480 uA, 1.9 V into 10 kohm and R_F at 2.7 V
-xrpg pb pg gnd rhigh w=0.5u l=68u                    ; 200 kohm
-xcpg d1 pg cap_cmim w=36.5u l=36.5u                  ; 2 pF
+* The PMOS is class A: about 320 uA at slow is what 1.9 V into 10 kohm and R_F needs. Its gate is biased through
+* 200 kohm from its own diode, and driven from d1 through 0.4 pF, so it pushes on fast rising steps. Biased from
+* the master line instead, that drive moved V_REF and the offset current, and the filter's charge kept V_REF
+* creeping for over a microsecond after start.
+xm6 vout d1 gnd gnd sg13_hv_nmos w=40u l=0.5u ng=4 as=7.5p ad=6.8p ps=50u pd=45u
+xm7 vout pg vcc vcc sg13_hv_pmos w=4u l=0.5u m=28 as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; 410 uA at 27 C
+xmpd pb2 pb2 vcc vcc sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; 1/28 of the output PMOS
+xmpdn pb2 ibm gnd gnd sg13_hv_nmos w=2u l=8u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; 15 uA
+xrpg pb2 pg gnd rhigh w=0.5u l=68u                   ; 200 kohm
+xcpg d1 pg cap_cmim w=16u l=16u                      ; 0.4 pF
 
 * compensation
-xcc d1 cz cap_cmim w=28u l=28u                     ; 1.2 pF
-xrz cz vout gnd rppd w=2u l=30u                     ; 3.9 kohm, zero near the output pole
+xcc d1 cz cap_cmim w=25.6u l=25.6u                   ; 1 pF
+xrz cz vout gnd rppd w=2u l=60u                      ; 7.8 kohm, zero near the loop's crossover
 .ends outamp_core

@@ -36,7 +36,9 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make` | builds the trim logic for d_cosim and runs the main reading of the whole circuit at typical (the chain bench) |
 | `make check` | CI's test command: builds everything, runs the measurement-code tests, `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make sim-BENCH CORNER=slow` | one bench at one corner while designing |
-| `make probes` | rewrites the VCE probe lists in the whole-circuit decks after an npn13G2 is added or moved |
+| `make block-BENCH CORNER=slow` | one block bench of benches/blocks.toml (det, comparator, outstep, enstep, sar_cosim) |
+| `make convergence` | the -30 dBm reading under each integration method and step against trapezoidal integration at 10 ps, a record kept outside CI |
+| `make probes` | rewrites the VCE probe list of the startup deck after an npn13G2 is added or moved |
 
 `.ci/run` checks the tools and calls `make check`.
 
@@ -49,12 +51,12 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | chain | spice/chain.sp | input network, five cells and a dummy stage, seven detectors, fold sources and the subtracting mirror |
 | copy cell | spice/copy_cell.sp | the A/0 cell with each pair device as four Nx = 1 instances |
 | divider | spice/divider.sp | 65 rppd units, outer over inner 117/37 = 3.1622 |
-| error amplifier | spice/ea.sp | folded-cascode DDA, sg13_hv NMOS inputs of 840 um2 |
+| error amplifier | spice/ea.sp | folded-cascode DDA with degenerated tails and fold sources, sg13_hv NMOS inputs of 840 um2 |
 | replica | spice/replica.sp | divider, copy cell and error amplifier as the loop |
-| output amplifier | spice/outamp.sp | two-stage Miller op amp, R_F with the slope ladder, intercept ladder, temperature term |
-| comparator | spice/comparator.sp | PMOS preamplifier with rppd loads, clocked latch, hold latch |
-| bias | spice/bias.sp | PTAT and bandgap currents, start-up, enable, the VCC - 0.35 V stage bias |
-| level shifters | spice/level_up.sp, spice/level_code.sp, spice/level_down.sp | EN and CMP_CLK (held low without VDD12), the static code pins, CMP_OUT |
+| output amplifier | spice/outamp.sp | two-stage Miller op amp settling to 1 mV in 70 ns, R_F with the slope ladder, intercept ladder, temperature term |
+| comparator | spice/comparator.sp | cascoded PMOS preamplifier with rppd loads, StrongARM latch, hold |
+| bias | spice/bias.sp | current-mode bandgap, PTAT line, start-up and enable, the VCC - 0.35 V stage bias |
+| level shifters | spice/level_up.sp, spice/level_code.sp, spice/level_down.sp | EN and CMP_CLK (held low without VDD12), the ICP pins, CMP_OUT; the static SLP pins drive the slope switches directly |
 | top | spice/bosun_top.sp | all of the above |
 | trim logic | rtl/trim_sar.sv | successive approximation of the intercept code |
 
@@ -79,7 +81,7 @@ The codes are found at 27 C and 3.3 V and then held over supply and temperature.
 
 | step | input | codes | action |
 |---|---|---|---|
-| 1 | -40 dBm, then -20 dBm | SLP = ICP = 32 | read VOUT twice, 130 ns a reading |
+| 1 | -40 dBm, then -20 dBm | SLP = ICP = 32 | read VOUT twice, 100 ns a reading (the last 30 ns averaged) |
 | 2 | none | | SLP = 32 + round((20 mV/dB / s - 1) / 0.0079), s the measured slope |
 | 3 | -30 dBm, CMP_REF = 0.9968 V | ICP by trim_sar | 6 bits at 20 MHz, 3 cycles a bit (strobe 100 ns after each code change) |
 
@@ -121,11 +123,20 @@ had a deck fault there (fixed).
 The chain's readings at typical with both codes at 32 are 0.431, 0.587, 0.787, 0.994, 1.197, 1.395 and 1.595 V from
 -60 to 0 dBm (chain and idd benches), so the untrimmed law is within 3.1 % of 200 mV a decade from -50 to -10 dBm.
 
-## Simulation time
+## Simulation method
 
-The whole circuit costs about 0.75 s of CPU a nanosecond of RF transient (12 CPU-minutes an RF microsecond),
-measured on the enable bench at typical in the CI run, with eight runs sharing eight cores. Each reading therefore
-settles for 150 ns and averages 30 ns (72 carrier cycles) at 40 ps steps with gear integration, and every whole-circuit
-run reaches its operating point by a supply ramp (`optran`), since Newton and stepping do not converge on it. The
-trim search through d_cosim is the longest run, about an hour of CPU a corner. The CI run took about 97 minutes on
-eight cores, over the 30 minutes aimed at.
+Every whole-circuit bench (chain, enable, trim, idd, noise) is a command bench in Python built on
+benches/wholecircuit.py, and runs two transients. The first ramps VCC and VDD12 from 0 V in 0.3 us with gear
+integration at 5 ns steps and holds until VOUT moves less than 0.3 mV over 200 ns, failing if that has not happened
+by 3 us. Its last state is written with `wrnodev`. The second transient starts from that state through `.ic`, turns
+the carrier on and steps its level inside the run, 100 ns a level, each reading the average of the last 30 ns. A
+.op of the whole circuit fails at the fast corner (npn13G2 self-heating), while the operating point with every node
+held at its `.ic` value converges everywhere.
+
+Carrier runs use trapezoidal integration at 30 ps. On the schematic before the blocks were rebuilt for speed, a
+200 ns run at typical from the settled state read 1.0014 V at -30 dBm with codes at 32, against 1.0031 V with
+trapezoidal integration at 10 ps (1.7 mV low). With bcs HBT models at 85 C the trapezoidal runs stopped on a NaN
+in an npn13G2's self-heating at 20 and 30 ps and with added damping, so those runs use gear at 10 ps. `make
+convergence` repeats the comparison on the committed circuit; its result is not recorded yet. A ramp that stops
+in the simulator is run once more at 1 ns steps, and the bench's log says so.
+

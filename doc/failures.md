@@ -79,9 +79,30 @@ because braces are evaluated when the deck is read. Fix: a B-source with `temper
 
 ## Comparator decisions alternating
 
-The comparator's decisions alternated whatever the input. The hold latch loaded the two latch outputs unequally
-depending on its stored state, and the preamplifier gain was only 3.5. Fix: equal inverters on both latch outputs,
-a NAND hold latch behind them, a 100u/2u input pair (gain 7.8) and 8u/1u latch inputs.
+The first comparator's decisions alternated whatever the input. The hold latch loaded the two latch outputs
+unequally depending on its stored state, and the preamplifier gain was only 3.5. Equal inverters on both latch
+outputs, a NAND hold latch and a 100u/2u input pair fixed that at the block level, but that comparator still
+failed in its real surroundings: driven like the trim search (CMP_REF through 1 kohm, VOUT from 50 ohm with 10 pF,
+the strobe through level_up), it decided high at every step from -3 mV to +3 mV and put 105 mV of kick on its
+inputs (comparator bench at tt, schematic). That is the path error behind the search that kept bits with VOUT
+below CMP_REF. The comparator was rebuilt:
+
+- Without cascodes the latch's clock edge pulled the preamplifier outputs down by 130 mV, and the kick moved
+  CMP_REF's pin by 7 mV during the decision, while VOUT's low impedance held still: 0.55 mV of offset. PMOS
+  cascodes between the pair and its loads, gates on ground and wells on VCC, brought it to 0.025 mV. With the
+  wells on their own sources the drain junction coupled the kick back in (0.2 mV).
+- Set devices 1 um wide on the latch outputs loaded them by the held state, for -0.3 mV of hysteresis.
+  Minimum-size devices give -0.1 mV. Moving their sources to the opposite output fed the held node back into the
+  latch (+1 mV, 12 wrong decisions).
+- After a +200 mV decision, a -1 mV one came out high, since the internal node of the input device that was off
+  stayed at its precharge level. An equalising device across the two internal nodes during reset fixed it.
+- An ideal 10 uA bias source stopped the run with "timestep too small" at ibcmp, as the old bench did. The bench
+  feeds the bias from a PMOS mirror, as the bias block does.
+- A trapezoidal run stopped exactly where a VOUT step of the bench fell on a clock breakpoint. The bench moves VOUT
+  2 ns after the strobe falls.
+- 5 of 30 mismatch samples at tt stop with "timestep too small" about 6 ns after a strobe, reported at the bench's
+  bias node. The cause is not found; the nominal runs at all three corners are clean under gear and trapezoidal
+  integration.
 
 ## Output amplifier
 
@@ -89,15 +110,51 @@ a NAND hold latch behind them, a 100u/2u input pair (gain 7.8) and 8u/1u latch i
   amplifier is now a wrapper around a core with the inverting input on its own pin.
 - The uncascoded bandgap copy that makes V_REF moved it by 14.7 mV over 2.7 to 3.6 V (0.2 dB at the output). An
   NMOS cascode from the op amp's tail node brought this to 1.5 mV.
-- Switching intercept-ladder sinks off kicked the shared gate line, and V_REF recovered with its 200 ns time
-  constant. The sinks now steer their current to VCC and run from their own bias input.
 - With the steering device's gate on the op amp tail, a high bit lifted the shared drain to 2 V and the device
-  conducted back into the summing node, so the ladder sank 21 uA instead of 32 uA. Its gate now sits on the PTAT
-  diode at about 1.1 V.
-- The faster op amp (for 150 ns readings) first had 45 degrees of phase margin. 1.2 pF with 3.9 kohm gives 54 to 70
-  degrees.
-- VOUT still settles to 1 mV only 120 to 190 ns after a full step, against a 100 ns aim, because the op amp slews
-  and V_REF is disturbed by up to 1.5 mV. Readings therefore settle for 150 ns before they are averaged.
+  conducted back into the summing node, so the ladder sank 21 uA instead of 32 uA.
+- The first amplifier settled to 1 mV 120 to 190 ns after a full step, so a reading needed 150 ns. The rebuilt one
+  settles within 70 ns at every corner (outstep bench, schematic). On the way:
+  - C_F cut from 1.5 to 0.8 pF on the old op amp rang, since a smaller C_F needs about twice the op amp's
+    bandwidth.
+  - The output PMOS biased from the master gate line through one 200 kohm carried the output swing back through
+    the boost capacitor and moved V_REF by 0.5 % for 150 ns. Two 200 kohm with 1 pF to VCC between them fixed it.
+  - A two-device intercept ladder (PMOS switch and sink) kicked the shared gate line by 36 mV when the MSB came
+    out of triode, and VOUT overshot 120 mV. A dump NMOS on bits 3 to 5 keeps those sinks conducting.
+  - Sink units of 0.5u/4u recovered their gate line in 20 ns and MSB steps took 72 ns; 0.5u/1.5u units fixed it.
+  - Cc of 0.5 to 0.6 pF settled faster at slow but left 35 to 42 degrees of phase margin at fast.
+  - A wider output NMOS (80u) gave 5.2 mV of systematic offset.
+- V_REF's 0.2 us time constant kept VOUT moving long after EN. It now takes 30 uA into a third of the old
+  resistor with 0.22 pF, about 11 ns.
+
+## Chain enable path
+
+The detector tails took their gate through 100 kohm and 1.5 pF, so they turned on after the fold sources during a
+VCC ramp. After EN that delay and the filter before it kept the chain's output current creeping for over 1.2 us.
+Only the 100 kohm filter removed still left the line 16 % low at 0.5 us, since the reference diode (about 47 kohm
+at 10 uA) charged the remaining 2.3 pF. The tails, the fold sink and the cascode sink now take their gate straight
+from the diode, and the chain's currents settle about 0.3 us after EN. At slow the fold nodes dip to 1.25 V for a
+moment after EN and the detector junctions conduct briefly, with at most 1.19 V of VCE. An 80 uA fold reference
+with a 50 kohm tail filter, and a 40 uA reference with it, each stopped a start-up run with "timestep too small"
+in the bias core; those were dropped.
+
+## Bias block and error amplifier rebuilt for enable
+
+The bias block became a current-mode bandgap whose core current is the flat bandgap current, so the
+voltage-to-current converter, its transistor and gate lines are gone (72 to 35 MOS). The error amplifier got
+degenerated tails and fold sources with small gates and resistor-set cascode gates (44 to 23 MOS). On the way:
+
+- A start-up NMOS from EN into the core could not lift vbn to about 1.9 V at slow, and the core stayed off. A
+  PMOS injector fed from EN, released by the PTAT line, replaced it.
+- A kick that pulled vbp to ground made the currents overshoot 16-fold (2u/1u) or start in 300 ns (0.5u/20u).
+  About 20 uA into vbn does neither.
+- The current-mode core has a positive loop gain of about 0.5, which slowed its gate lines to about 2 MHz. Short
+  PMOS gates and 20 uA a branch settle the bias to 1 % 100 to 200 ns after EN.
+- 1000 um2 fold sources put 4 pF on their gate line, the tails came up first, the fold nodes collapsed to 1.46 V,
+  and BIASN started 0.9 us after EN. Degenerated 170 um2 fold sources and a 100 kohm tail-gate delay fixed it.
+- 0.3 V of fold degeneration left the output cascode in triode at slow (45.7 dB of DC gain); 0.2 V with a fold W/L
+  of 60 gives 76 dB.
+- Faster loops settled worse: input pairs at W/L 20 switched hard while slewing and BIASN overshot 19 mV (690 ns),
+  and 0.1 pF of compensation overshot 9 mV (611 ns).
 
 ## Trim search
 
@@ -145,12 +202,59 @@ estimate).
 
 ## Whole-circuit operating point at the fast corner
 
-At ff with bcs passives, 3.6 V and 85 C the supply-ramped operating point fails at once: every node turns NaN and
-ngspice names the bias core's npn13G2. It fails with ramp steps of 1 ns to 5 ns, ramps of 0 to 4 us, gmin and
-source stepping first, rshunt or gmin alone, and with self-heating off in the bias devices. The circuit itself
-reaches its state: a plain transient with VCC ramped from 0 V in 1 us settles at VOUT = 0.4212 V, and an operating
-point with `.option cshunt=10f rshunt=1e12` lands on 0.4212 V too. A 10 fF shunt on every node would change the
-RF gain, so it was not adopted. Open: the chain, enable and trim readings have no figures at the fast corner.
+At ff with bcs passives, 3.6 V and 85 C the supply-ramped operating point (`optran`) failed at once: every node
+turned NaN and ngspice named the bias core's npn13G2. It failed with ramp steps of 1 ns to 5 ns, ramps of 0 to 4 us,
+gmin and source stepping first, rshunt or gmin alone, and with self-heating off in the bias devices. A plain
+transient that ramps the supplies from 0 V reached the state (VOUT 0.4212 V). Fix: every whole-circuit bench now
+runs that ramp as its own transient (gear, 5 ns steps, held until VOUT moves less than 0.3 mV over 200 ns), writes
+the last state with `wrnodev`, and starts its carrier run from it through `.ic`. The operating point with every
+node held at its `.ic` value converges at all three corners, and the noise bench uses the same values as
+`.nodeset` (-62.1 dBm at fast, a .noise estimate). Starting with `uic` instead failed at the first step, since the
+devices' internal nodes are not in the state file and start at 0 V.
+
+## Trapezoidal integration at the fast corner
+
+With bcs HBT models at 85 C, every trapezoidal carrier run of the chain stopped between 100 and 305 ns with "The
+temperature limiting function received NaN" and "timestep too small", the trouble reported at D5's middle device
+(chain readings at fast, schematic). It stopped at 30 ps and at 20 ps, with the trapezoidal damping option xmu at
+0.4 and 0.3, with reltol 3e-4, and with D5's middle pair drawn as one Nx = 2 device. With self-heating off in the
+detectors only, the stop moved to the dummy cell's pair, so no single device causes it. The waveforms up to the
+stop are ordinary (stage inputs swinging 0.29 V, fold nodes and BIASN steady). Gear integration at 10 ps finished
+the same run (steps within 6.5 % of 200 mV, VCE at most 1.14 V) at 2.3 s of CPU a nanosecond, about 2.7 times the
+trapezoidal cost at typical. Hot bcs carrier runs therefore use gear at 10 ps, which read 1.4 mV below
+trapezoidal integration at 10 ps in the convergence run of the design review. The cause inside the device model
+is not found. `.option klu` was tried for speed and failed at once with "out of memory".
+
+## Trapezoidal integration in the supply ramp
+
+The first ramp ran with trapezoidal integration at 5 ns steps and stopped at 0.68 us at typical with "timestep too
+small" at a chain cell's npn13G2, whose self-heating node had turned NaN. The ramp runs with gear integration; only
+the carrier runs use trapezoidal integration, at 30 ps.
+
+## Output amplifier start-up in the whole circuit
+
+The rebuilt output amplifier met its settling and phase-margin goals in its block bench, but in the whole circuit
+V_REF stayed near 0 V until 1.5 us after the supply ramp and then crept by 12 mV over another microsecond, so the
+hold phase of the chain bench at typical took a stuck VOUT of 0.11 V for settled. The master mirror's cascode
+took its gate from the op amp's tail, which only rises with V_REF, while V_REF is made from the master: a loop
+that starts slowly. Its gate is now a diode stacked on the bandgap input, which starts with the bias. The creep
+came from the output PMOS's bias filter, which hung on the master line and charged through it; that PMOS now has
+its own diode (two MOS, two passives fewer). V_REF is then steady by 1.5 us at all three corners (supply ramps in
+a scratch copy of the chain bench's hold run, schematic).
+
+## Ramp stops in the bias core
+
+The same netlist change that starts the output amplifier made the typical ramp stop at 0.45 us with "timestep too
+small" at the bias core's Q1, whose self-heating node turned NaN while it started from zero current. A 2 ns step
+or a 1 us ramp both ran through. Which npn13G2 stops, and whether, moves with any change of the netlist, so every
+whole-circuit bench runs a ramp that stops once more at 1 ns steps and says so in its log. The startup bench
+judges the start-up itself.
+
+## VCE while the supplies ramp with EN low
+
+With EN low, a ramp of VCC and VDD12 from 0 V in 0.3 us gives cell 1's pair 1.61 V collector to emitter at typical
+and 1.59 V at slow (enable bench, ramp before EN, schematic), above the 1.5 V limit. The startup bench ramps with
+EN high and stays at 1.19 V. Not fixed yet; the row vce_ramp_off is open.
 
 ## Bench faults met in the CI run
 
