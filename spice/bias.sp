@@ -79,6 +79,8 @@ cwire_stg vstg gnd 20f
 
 * stage bias hold
 * Until the core runs, xhu holds vstg at VCC: the chain's 10 pF to ground would drag it toward VCC/2 during
-* a supply ramp while the collectors sit at VCC.
+* a supply ramp while the collectors sit at VCC. With EN low, run rises with VCC during a ramp, so xhe holds
+* vstg instead (cell 1 saw 1.61 V collector to emitter without it).
 xhu vstg run vcc vcc sg13_hv_pmos w=10u l=0.45u as=4.8p ad=4.8p ps=21u pd=21u
+xhe vstg en vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.9p ad=1.9p ps=9u pd=9u
 .ends bias

@@ -134,6 +134,8 @@ xm7 vout pg vcc vcc sg13_hv_pmos w=4u l=0.5u m=28 as=1.36p ad=1.36p ps=8.68u pd=
 xmpd pb2 pb2 vcc vcc sg13_hv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; 1/28 of the output PMOS
 xmpdn pb2 ibm gnd gnd sg13_hv_nmos w=2u l=8u m=6 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; 15 uA
 xrpg pb2 pg gnd rhigh w=0.5u l=68u                   ; 200 kohm
+* With EN low nothing biases pb2, and the output PMOS leaked 12 to 22 uA from its floating gate.
+xmpgoff pg en vcc vcc sg13_hv_pmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xcpg d1 pg cap_cmim w=16u l=16u                      ; 0.4 pF
 
 * compensation

@@ -242,6 +242,13 @@ came from the output PMOS's bias filter, which hung on the master line and charg
 its own diode (two MOS, two passives fewer). V_REF is then steady by 1.5 us at all three corners (supply ramps in
 a scratch copy of the chain bench's hold run, schematic).
 
+## Supply current with VDD12 absent
+
+The startup bench's case with VDD12 at 0 V read 12.6 uA at typical and 22 uA at slow against 10 uA, once the
+output PMOS had its own bias diode: with EN low nothing biases that diode, and the 28-finger PMOS leaked from its
+floating gate. A small PMOS now pulls its gate to VCC while EN is low (0.02 uA at slow in a scratch copy of the
+startup run).
+
 ## Ramp stops in the bias core
 
 The same netlist change that starts the output amplifier made the typical ramp stop at 0.45 us with "timestep too
@@ -252,9 +259,12 @@ judges the start-up itself.
 
 ## VCE while the supplies ramp with EN low
 
-With EN low, a ramp of VCC and VDD12 from 0 V in 0.3 us gives cell 1's pair 1.61 V collector to emitter at typical
-and 1.59 V at slow (enable bench, ramp before EN, schematic), above the 1.5 V limit. The startup bench ramps with
-EN high and stays at 1.19 V. Not fixed yet; the row vce_ramp_off is open.
+With EN low, a ramp of VCC and VDD12 from 0 V in 0.3 us gave cell 1's pair 1.61 V collector to emitter at typical
+and 1.59 V at slow (enable bench, ramp before EN, schematic), above the 1.5 V limit; the startup bench ramps with
+EN high and never showed it. The bias block holds the stage bias line at VCC through a PMOS gated by its run node
+until the core starts, but with EN low the PTAT gate line lags VCC, its mirror pulls run up with the supply, and
+the line lagged VCC by 0.75 V, with the cell's emitters following its bases down. A PMOS gated by EN now holds the
+line at VCC while EN is low: 1.19 V at typical in a scratch copy of the ramp. The row vce_ramp_off keeps the case.
 
 ## Bench faults met in the CI run
 
