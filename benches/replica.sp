@@ -5,10 +5,12 @@
 vcc vcc 0 pwl(0 0 1u {vdd})
 vstage stage 0 pwl(0 0 1u {vdd-0.35})
 
-* bias block stand-ins
-bipdiv ipdiv 0 i=100u*(temper+273.15)/300.15
-iibea vcc ibea 10u
-venable enable_source 0 {vdd}
+* bias block stand-ins, ramped with VCC as the bias block's outputs are
+* At full current from time 0 they forward-biased the copy cell at 0 V of supply, and one mismatch sample found no
+* initial point.
+bipdiv ipdiv 0 i=100u*(temper+273.15)/300.15*min(time/1u, 1)
+bibea vcc ibea i=10u*min(time/1u, 1)
+venable enable_source 0 pwl(0 0 1u {vdd})
 renable enable_source en 1k
 
 xreplica biasn ipdiv ibea en vcc 0 replica

@@ -37,6 +37,7 @@ LEVEL_S = 100e-9
 ENVELOPE_EDGE_S = 0.5e-9
 READ_FROM_S = 70e-9
 
+
 def circuit(icp_pins=True):
     """The top level with its bench harness; the trim search drives the ICP pins itself."""
     files = ["spice/chain.sp", "spice/replica.sp", "spice/bosun_top.sp", "benches/top_pins.inc"]

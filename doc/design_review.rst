@@ -125,8 +125,10 @@ fix is not built yet say so.
    * - RV-2
      - The trim search kept bits with VOUT 9 to 12 mV below CMP_REF, so the intercept at typical was +1.15 dB.
      - serious
-     - The trim bench prints every strobe with VOUT minus CMP_REF and the comparator's answer. The comparator is
-       being reworked for kickback and hysteresis into the 1 kohm CMP_REF source.
+     - The trim bench prints every strobe with VOUT minus CMP_REF and the comparator's answer. The comparator was
+       rebuilt with cascodes against its clock kick into the 1 kohm CMP_REF source and minimum-size hold devices
+       against hysteresis; every strobe now decides with the sign of its input, and the intercept at typical is
+       -0.16 dB.
      - trim bench (decision lines, intercept_err_db), comparator block bench
    * - RV-3
      - CI took 97 of 120 minutes before any corner closed.
@@ -143,13 +145,15 @@ fix is not built yet say so.
    * - RV-5
      - The slow corner's -20 dBm run stopped with "timestep too small" at the copy cell.
      - moderate
-     - The stop came with gear integration after ``optran``; the new benches start from the ramped state.
+     - The stop came with gear integration after ``optran``. The new benches start from the ramped state, and the
+       chain, enable and trim runs at slow finish under trapezoidal integration.
      - chain at slow
    * - RV-6
      - EN to VOUT within 1 dB took 1.4 to 1.7 us through deliberate RC delays.
      - moderate
      - The bias block and error amplifier were rebuilt for a fast enable, the detector-tail gate filter was
-       removed, and the output amplifier's reference is being made faster.
+       removed, and V_REF's time constant fell from 200 ns to about 11 ns. EN to VOUT within 1 dB takes 490 to
+       624 ns.
      - enable bench at every corner, enstep block bench
    * - RV-7
      - A scaled copy carries none of the chain pair's emitter resistance, so the chain cell drifts 0.13 dB low at

@@ -91,37 +91,55 @@ slope error counts in the intercept too.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff run` in the CI run of
-this design on a clean clone, with the kit's corner models: tt (3.3 V, 27 C), slow (ss with wcs passives and HBT,
-2.7 V, -40 C) and fast (ff with bcs, 3.6 V, 85 C). Rows the specification binds are marked with their limit. A blank
-means that corner gave no figure; the reasons are in signoff/pending.
+Every figure below comes from the schematic (no layout is drawn yet), with the kit's corner models: tt (3.3 V,
+27 C), slow (ss with wcs passives and HBT, 2.7 V, -40 C) and fast (ff with bcs, 3.6 V, 85 C). They were made by
+one `signoff run signoff/bosun.toml` on the working tree of this change, and by `signoff sim` of the enable bench at
+each corner after its disabled hold was fixed. Two later fixes change only the disabled state (the stage bias line
+and the output PMOS held while EN is low); their rows come from scratch copies of those runs and are marked. CI
+repeats every row. Rows the specification binds are marked with their limit, and signoff/pending gives the reason
+for every row that is missed.
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| main_tt, main | chain.step_dev_pct | 20 % at tt, 40 % | 3.1 | | |
-| vce | chain.vce_max_v | 1.5 V | 1.18 | | |
-| vce_start | enable.vce_max_v, -50 / -10 dBm | 1.5 V | 1.23 / 1.26 | 1.32 / | |
-| settle | enable.settle_ns, -50 / -10 dBm | 2000 ns | 1378 / 1616 | 1735 / | |
-| slope | trim.slope_mv_db after trim | 19.2 to 20.8 | 20.07 | | |
-| intercept | trim.intercept_err_db after trim | +-1.5 dB | +1.15 | | |
-| intercept_untrimmed | trim.intercept_raw_db at 27 C, 3.3 V | reported | +1.60 | +2.32 | +1.10 |
-| copy_gain | replica.copy_gain_err_pct | +-3 % | 0.150 | 0.109 | 0.095 |
-| copy_gain_mismatch | replica, 30 samples a corner | +-3 % | 90 samples from -0.84 to +1.19, worst at slow | | |
-| cell_gain | a0cell.gain_db at 2.4 GHz | 9.5 to 10.5 dB | 9.92 | | |
-| ea_phase_margin | ealoop.pm_deg | 50 deg | 80.2 | 80.4 | 79.9 |
-| out_phase_margin | outloop.pm_deg | 50 deg | 60.4 | 67.9 | 52.3 |
-| idd | idd.idd_ma | 12 mA | 8.33 | | |
-| startup | startup.start_ns | 2000 ns | 1106 | 1237 | 1038 |
-| vce_ramp (own) | startup.vce_max_v | 1.5 V | 1.17 | 1.22 | 1.12 |
-| off_without_logic_supply (own) | startup.idd_off_ua | 10 uA | 0.11 | 0.18 | 0.21 |
-| noise_floor | noise.floor_dbm, a .noise estimate | reported | -62.9 | -63.9 | |
+| main_tt, main | chain.step_dev_pct | 20 % at tt, 40 % | 4.62 | 4.69 | 7.57 |
+| vce | chain.vce_max_v | 1.5 V | 1.19 | 1.24 | 1.14 |
+| vce_start | enable.vce_max_v, -50 / -10 dBm | 1.5 V | 1.13 / 1.16 | 1.20 / 1.22 | 1.11 / - |
+| settle | enable.settle_ns, -50 / -10 dBm | 2000 ns | 499 / 490 | 624 / 624 | 492 / - |
+| slope | trim.slope_mv_db after trim | 19.2 to 20.8 | 19.97 | 18.59 (missed) | 20.81 (missed) |
+| intercept | trim.intercept_err_db after trim | +-1.5 dB | -0.16 | -0.63 | +0.65 |
+| intercept_untrimmed | trim.intercept_raw_db at 27 C, 3.3 V | reported | +1.26 | +1.80 | +0.94 |
+| copy_gain | replica.copy_gain_err_pct (loop-tracking figure) | +-3 % | 0.23 | 0.21 | 0.13 |
+| copy_gain_mismatch | replica, 30 samples a corner | +-3 % | -0.85 to +1.15 | -0.95 to +1.28 | -0.93 to +0.99 |
+| cell_gain | a0cell.gain_db at 2.4 GHz | 9.5 to 10.5 dB | 9.93 | | |
+| ea_phase_margin | ealoop.pm_deg | 50 deg | 81.3 | 81.7 | 81.1 |
+| out_phase_margin | outloop.pm_deg | 50 deg | 63.5 | 69.2 | 56.1 |
+| idd | idd.idd_ma | 12 mA | 8.19 | | |
+| startup | startup.start_ns | 2000 ns | 1021 | 1115 | 1018 |
+| vce_ramp (own) | startup.vce_max_v | 1.5 V | 1.14 | 1.19 | 1.12 |
+| off_without_logic_supply (own) | startup.idd_off_ua | 10 uA | | 0.02 (scratch) | |
+| vce_ramp_off (own) | enable.vce_ramp_off_v | 1.5 V | 1.19 (scratch) | 1.25 (scratch) | 1.05 (scratch) |
+| noise_floor | noise.floor_dbm, a .noise estimate | reported | -63.0 | -63.9 | -62.1 |
 
-The slope code found at 27 C and 3.3 V was 29, 26 and 31, and the intercept code 34, 36 and 32 at tt, slow and
-fast. The idd figure comes from `signoff sim` of the idd bench at tt on this commit, since the CI run before it
-had a deck fault there (fixed).
+A dash is a run that gave no figure: the enable run at fast and -10 dBm, with gear integration at 10 ps, was
+stopped by signoff's 40-minute limit at 1.03 us of its 1.2 us while it shared the cores; the limit is now 100
+minutes.
 
-The chain's readings at typical with both codes at 32 are 0.431, 0.587, 0.787, 0.994, 1.197, 1.395 and 1.595 V from
--60 to 0 dBm (chain and idd benches), so the untrimmed law is within 3.1 % of 200 mV a decade from -50 to -10 dBm.
+The slope code found at 27 C and 3.3 V was 26, 25 and 28, and the intercept code 35, 36 and 34 at tt, slow and
+fast. Every strobe of the search now decides with the sign of VOUT minus CMP_REF (the closest were +0.58 mV at
+slow, high, and -2.9 mV at tt, low), and the search ends within half a step of 1.000 V. The copy-cell figure is
+still the loop-tracking ratio, which cannot see the copy's own offset; signoff/pending says so.
+
+The chain's readings at typical with both codes at 32 are 0.608, 0.810, 1.020, 1.229, 1.434 and 1.632 V from -50 to
+0 dBm, and 0.381 V with no input.
+
+## Simulation time
+
+The rebuilt circuit has about 225 MOS against 340 before. A carrier run costs about 0.9 CPU-s an RF nanosecond at
+typical, 1.2 at slow and 1.6 to 2.0 at fast, where gear integration at 10 ps is used (cpu_s of the chain and
+enable benches, with more runs than cores). The trim search through d_cosim is the slowest run, about 2 CPU-s a
+nanosecond, since the strobes, code changes and level shifters force shorter steps (81728 time points for 1.06 us
+at typical). The signoff run above took 46 minutes on eight cores while the enable runs shared them, and about
+5.3 CPU-hours with the enable runs. The CI run's own wall and CPU time are printed at its end by .ci/run.
 
 ## Simulation method
 

@@ -266,6 +266,13 @@ until the core starts, but with EN low the PTAT gate line lags VCC, its mirror p
 the line lagged VCC by 0.75 V, with the cell's emitters following its bases down. A PMOS gated by EN now holds the
 line at VCC while EN is low: 1.19 V at typical in a scratch copy of the ramp. The row vce_ramp_off keeps the case.
 
+## Replica sample without an initial point
+
+One of 30 mismatch samples of the replica bench at typical stopped at its initial time point ("timestep too small"
+at the copy cell), once the error amplifier was rebuilt. The bench's PTAT and error-amplifier currents were at full
+value from time 0 while VCC started at 0 V, so they forward-biased the copy cell with no supply. They now ramp with
+VCC, as the bias block's outputs do, and all 90 samples give a figure.
+
 ## Bench faults met in the CI run
 
 - The idd bench read its idle current in one transient and used it after a second one, which makes a new plot, so
