@@ -1,6 +1,6 @@
 """Whole-circuit runs: supply ramp to a settled state, then the carrier in a second transient.
 
-The ramp runs with gear integration at 5 ns steps, since trapezoidal integration stops in the start-up and a .op
+The ramp runs with gear integration at 1 ns steps, since trapezoidal integration stops in the start-up and a .op
 of the whole circuit fails at the fast corner. Its last state is written with wrnodev, and the carrier run starts
 from it through .ic with trapezoidal integration at 30 ps.
 """
@@ -23,8 +23,9 @@ TOP_NETS = ("rfin vout en slp5 slp4 slp3 slp2 slp1 slp0 icp5 icp4 icp3 icp2 icp1
 
 CARRIER_HZ = 2.4e9
 RAMP_S = 0.3e-6
-HOLD_STEP_S = 5e-9
-FINE_STEP_S = 1e-9
+# At 5 ns the ramp stopped now and then in the bias core or the copy cell, whose npn13G2 start from zero current and
+# can turn their self-heating node NaN; which one did so moved with every change of the netlist.
+HOLD_STEP_S = 1e-9
 SETTLE_WINDOW_S = 200e-9
 SETTLE_TOLERANCE_V = 0.3e-3
 DISABLED_TOLERANCE_V = 1.0
@@ -138,7 +139,7 @@ def pins(slp, icp, en=None, clock=True):
 
 
 def settle_control(state, saves="", probes="", step_s=HOLD_STEP_S, tolerance_v=SETTLE_TOLERANCE_V):
-    """Hold at 5 ns steps, checking every 100 ns whether VOUT moved less than 0.3 mV over 200 ns."""
+    """Hold at 1 ns steps, checking every 100 ns whether VOUT moved less than 0.3 mV over 200 ns."""
     return f"""{saves}
 save v(vout) i(vcc) v(xdut.biasn) v(xdut.vstg) v(vcc)
 let check_at = {SETTLE_FIRST_S:.4g}
@@ -209,24 +210,13 @@ echo "ramp_vce_at: $vce_where"
 
 
 def settle(head, netlist, workdir, name, enabled=True, **codes):
-    """Run the ramp; returns the state file for the carrier run and the settled readings.
-
-    Like ngspice's own operating-point ladder, a ramp that stops in the simulator is run once more at 1 ns steps:
-    an npn13G2 that starts from zero current can turn its self-heating node NaN, and which one does so moves with
-    any change of the netlist. The startup bench judges the start-up itself.
-    """
+    """Run the ramp; returns the state file for the carrier run and the settled readings."""
     state = f"{name}.ic"
     if not enabled:
         # With EN low the output amplifier is off and VOUT only leaks, so the hold ends at its first check.
         codes["en"] = 0
         codes["tolerance_v"] = DISABLED_TOLERANCE_V
-    try:
-        text = run(settle_deck(head, netlist, state=state, **codes), name, workdir)
-    except BenchError as stop:
-        if "too small" not in str(stop):
-            raise
-        print(f"note: the ramp stopped ({stop}); run again at {FINE_STEP_S * 1e9:g} ns steps")
-        text = run(settle_deck(head, netlist, state=state, step_s=FINE_STEP_S, **codes), f"{name}_fine", workdir)
+    text = run(settle_deck(head, netlist, state=state, **codes), name, workdir)
     values = settled_values(text, enabled)
     values["ramp_vce"] = figure(text, "ramp_vce_max_v")
     if not (workdir / state).is_file():

@@ -91,61 +91,56 @@ slope error counts in the intercept too.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), with the kit's corner models: tt (3.3 V,
-27 C), slow (ss with wcs passives and HBT, 2.7 V, -40 C) and fast (ff with bcs, 3.6 V, 85 C). They were made by
-one `signoff run signoff/bosun.toml` on the working tree of this change, and by `signoff sim` of the enable bench at
-each corner after its disabled hold was fixed. Two later fixes change only the disabled state (the stage bias line
-and the output PMOS held while EN is low); their rows come from scratch copies of those runs and are marked. CI
-repeats every row. Rows the specification binds are marked with their limit, and signoff/pending gives the reason
-for every row that is missed.
+Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff run` in the run of
+.ci/run on a clean clone of commit 04d0737, with the kit's corner models: tt (3.3 V, 27 C), slow (ss with wcs
+passives and HBT, 2.7 V, -40 C) and fast (ff with bcs, 3.6 V, 85 C). That run ended in SIGNOFF FAIL only because
+signoff voided the slow trim run, whose supply ramp had stopped once and been repeated at finer steps; its figures
+below are those the bench printed, and the ramp now always runs at the finer step. Rows the specification binds
+are marked with their limit, and signoff/pending gives the reason for every row that is missed.
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| main_tt, main | chain.step_dev_pct | 20 % at tt, 40 % | 4.62 | 4.69 | 7.57 |
+| main_tt, main | chain.step_dev_pct | 20 % at tt, 40 % | 4.62 | 4.70 | 7.55 |
 | vce | chain.vce_max_v | 1.5 V | 1.19 | 1.24 | 1.14 |
-| vce_start | enable.vce_max_v, -50 / -10 dBm | 1.5 V | 1.13 / 1.16 | 1.20 / 1.22 | 1.11 / - |
-| settle | enable.settle_ns, -50 / -10 dBm | 2000 ns | 499 / 490 | 624 / 624 | 492 / - |
+| vce_start | enable.vce_max_v, -50 / -10 dBm | 1.5 V | 1.13 / 1.16 | 1.20 / 1.22 | 1.11 / 1.11 |
+| settle | enable.settle_ns, -50 / -10 dBm | 2000 ns | 490 / 488 | 622 / 632 | 488 / 485 |
 | slope | trim.slope_mv_db after trim | 19.2 to 20.8 | 19.97 | 18.59 (missed) | 20.81 (missed) |
-| intercept | trim.intercept_err_db after trim | +-1.5 dB | -0.16 | -0.63 | +0.65 |
-| intercept_untrimmed | trim.intercept_raw_db at 27 C, 3.3 V | reported | +1.26 | +1.80 | +0.94 |
+| intercept | trim.intercept_err_db after trim | +-1.5 dB | -0.16 | -0.66 | +0.64 |
+| intercept_untrimmed | trim.intercept_raw_db at 27 C, 3.3 V | reported | +1.25 | +1.80 | +0.93 |
 | copy_gain | replica.copy_gain_err_pct (loop-tracking figure) | +-3 % | 0.23 | 0.21 | 0.13 |
 | copy_gain_mismatch | replica, 30 samples a corner | +-3 % | -0.85 to +1.15 | -0.95 to +1.28 | -0.93 to +0.99 |
 | cell_gain | a0cell.gain_db at 2.4 GHz | 9.5 to 10.5 dB | 9.93 | | |
 | ea_phase_margin | ealoop.pm_deg | 50 deg | 81.3 | 81.7 | 81.1 |
-| out_phase_margin | outloop.pm_deg | 50 deg | 63.5 | 69.2 | 56.1 |
-| idd | idd.idd_ma | 12 mA | 8.19 | | |
-| startup | startup.start_ns | 2000 ns | 1021 | 1115 | 1018 |
+| out_phase_margin | outloop.pm_deg | 50 deg | 63.4 | 69.2 | 56.1 |
+| idd | idd.idd_ma | 12 mA | 8.18 | | |
+| startup | startup.start_ns | 2000 ns | 1021 | 1116 | 1018 |
 | vce_ramp (own) | startup.vce_max_v | 1.5 V | 1.14 | 1.19 | 1.12 |
-| off_without_logic_supply (own) | startup.idd_off_ua | 10 uA | | 0.02 (scratch) | |
-| vce_ramp_off (own) | enable.vce_ramp_off_v | 1.5 V | 1.19 (scratch) | 1.25 (scratch) | 1.05 (scratch) |
+| off_without_logic_supply (own) | startup.idd_off_ua | 10 uA | 0.10 | 0.02 | 0.44 |
+| vce_ramp_off (own) | enable.vce_ramp_off_v | 1.5 V | 1.19 | 1.25 | 1.05 |
 | noise_floor | noise.floor_dbm, a .noise estimate | reported | -63.0 | -63.9 | -62.1 |
 
-A dash is a run that gave no figure: the enable run at fast and -10 dBm, with gear integration at 10 ps, was
-stopped by signoff's 40-minute limit at 1.03 us of its 1.2 us while it shared the cores; the limit is now 100
-minutes.
-
 The slope code found at 27 C and 3.3 V was 26, 25 and 28, and the intercept code 35, 36 and 34 at tt, slow and
-fast. Every strobe of the search now decides with the sign of VOUT minus CMP_REF (the closest were +0.58 mV at
-slow, high, and -2.9 mV at tt, low), and the search ends within half a step of 1.000 V. The copy-cell figure is
-still the loop-tracking ratio, which cannot see the copy's own offset; signoff/pending says so.
+fast. Every strobe of the search decides with the sign of VOUT minus CMP_REF, which the trim bench prints, and the
+search ends within half a step of 1.000 V. The copy-cell figure is still the loop-tracking ratio, which cannot see
+the copy's own offset; signoff/pending says so.
 
 The chain's readings at typical with both codes at 32 are 0.608, 0.810, 1.020, 1.229, 1.434 and 1.632 V from -50 to
-0 dBm, and 0.381 V with no input.
+0 dBm, and 0.381 V with no input (signoff run of the working tree just before that commit, chain bench).
 
 ## Simulation time
 
-The rebuilt circuit has about 225 MOS against 340 before. A carrier run costs about 0.9 CPU-s an RF nanosecond at
-typical, 1.2 at slow and 1.6 to 2.0 at fast, where gear integration at 10 ps is used (cpu_s of the chain and
-enable benches, with more runs than cores). The trim search through d_cosim is the slowest run, about 2 CPU-s a
-nanosecond, since the strobes, code changes and level shifters force shorter steps (81728 time points for 1.06 us
-at typical). The signoff run above took 46 minutes on eight cores while the enable runs shared them, and about
-5.3 CPU-hours with the enable runs. The CI run's own wall and CPU time are printed at its end by .ci/run.
+The rebuilt circuit has 226 MOS against about 340 before. A carrier run costs about 0.7 CPU-s an RF nanosecond at
+typical, 1.0 at slow and 1.3 to 1.5 at fast, where gear integration at 10 ps is used (cpu_s of the chain and enable
+benches in the CI run above). The trim search through d_cosim costs about 1.6 CPU-s a nanosecond, since the
+strobes, code changes and level shifters force shorter steps (81728 time points for 1.06 us at typical), and the
+trim bench with its two ramps and three carrier runs is the longest chain of runs. The CI run above took 2475 s on
+eight cores and 14398 CPU-seconds (4.0 CPU-hours); .ci/run prints both at its end.
 
 ## Simulation method
 
 Every whole-circuit bench (chain, enable, trim, idd, noise) is a command bench in Python built on
 benches/wholecircuit.py, and runs two transients. The first ramps VCC and VDD12 from 0 V in 0.3 us with gear
-integration at 5 ns steps and holds until VOUT moves less than 0.3 mV over 200 ns, failing if that has not happened
+integration at 1 ns steps and holds until VOUT moves less than 0.3 mV over 200 ns, failing if that has not happened
 by 3 us. Its last state is written with `wrnodev`. The second transient starts from that state through `.ic`, turns
 the carrier on and steps its level inside the run, 100 ns a level, each reading the average of the last 30 ns. A
 .op of the whole circuit fails at the fast corner (npn13G2 self-heating), while the operating point with every node
@@ -155,6 +150,7 @@ Carrier runs use trapezoidal integration at 30 ps. On the schematic before the b
 200 ns run at typical from the settled state read 1.0014 V at -30 dBm with codes at 32, against 1.0031 V with
 trapezoidal integration at 10 ps (1.7 mV low). With bcs HBT models at 85 C the trapezoidal runs stopped on a NaN
 in an npn13G2's self-heating at 20 and 30 ps and with added damping, so those runs use gear at 10 ps. `make
-convergence` repeats the comparison on the committed circuit; its result is not recorded yet. A ramp that stops
-in the simulator is run once more at 1 ns steps, and the bench's log says so.
+convergence` repeats the comparison on the committed circuit; its result is not recorded yet. At 5 ns steps the
+ramp stopped now and then on an npn13G2 that starts from zero current, in the bias core or the copy cell, so it
+runs at 1 ns.
 

@@ -206,7 +206,7 @@ At ff with bcs passives, 3.6 V and 85 C the supply-ramped operating point (`optr
 turned NaN and ngspice named the bias core's npn13G2. It failed with ramp steps of 1 ns to 5 ns, ramps of 0 to 4 us,
 gmin and source stepping first, rshunt or gmin alone, and with self-heating off in the bias devices. A plain
 transient that ramps the supplies from 0 V reached the state (VOUT 0.4212 V). Fix: every whole-circuit bench now
-runs that ramp as its own transient (gear, 5 ns steps, held until VOUT moves less than 0.3 mV over 200 ns), writes
+runs that ramp as its own transient (gear, held until VOUT moves less than 0.3 mV over 200 ns), writes
 the last state with `wrnodev`, and starts its carrier run from it through `.ic`. The operating point with every
 node held at its `.ic` value converges at all three corners, and the noise bench uses the same values as
 `.nodeset` (-62.1 dBm at fast, a .noise estimate). Starting with `uic` instead failed at the first step, since the
@@ -249,13 +249,14 @@ output PMOS had its own bias diode: with EN low nothing biases that diode, and t
 floating gate. A small PMOS now pulls its gate to VCC while EN is low (0.02 uA at slow in a scratch copy of the
 startup run).
 
-## Ramp stops in the bias core
+## Ramp stops in the bias core and the copy cell
 
 The same netlist change that starts the output amplifier made the typical ramp stop at 0.45 us with "timestep too
-small" at the bias core's Q1, whose self-heating node turned NaN while it started from zero current. A 2 ns step
-or a 1 us ramp both ran through. Which npn13G2 stops, and whether, moves with any change of the netlist, so every
-whole-circuit bench runs a ramp that stops once more at 1 ns steps and says so in its log. The startup bench
-judges the start-up itself.
+small" at the bias core's Q1, whose self-heating node turned NaN while it started from zero current; a 2 ns step or
+a 1 us ramp ran through. In the next CI run the slow corner's ramp of the trim bench stopped the same way at the
+copy cell. Which npn13G2 stops, and whether, moved with every change of the netlist, so every ramp now runs at 1 ns
+steps (twelve ramps of the CI run at all corners rerun that way went through, about 30 s of CPU more each). The
+startup bench judges the start-up itself.
 
 ## VCE while the supplies ramp with EN low
 
