@@ -125,7 +125,7 @@ search ends within half a step of 1.000 V. The copy-cell figure is still the loo
 the copy's own offset; signoff/pending says so.
 
 The chain's readings at typical with both codes at 32 are 0.608, 0.810, 1.020, 1.229, 1.434 and 1.632 V from -50 to
-0 dBm, and 0.381 V with no input (signoff run of the working tree just before that commit, chain bench).
+0 dBm, and 0.381 V with no input (chain bench in the same CI run).
 
 ## Simulation time
 
