@@ -128,7 +128,7 @@ fix is not built yet say so.
      - The trim bench prints every strobe with VOUT minus CMP_REF and the comparator's answer. The comparator was
        rebuilt with cascodes against its clock kick into the 1 kohm CMP_REF source and minimum-size hold devices
        against hysteresis; every strobe now decides with the sign of its input, and the intercept at typical is
-       -0.16 dB.
+       -0.15 dB (CI run of commit ab3e211).
      - trim bench (decision lines, intercept_err_db), comparator block bench
    * - RV-3
      - CI took 97 of 120 minutes before any corner closed.

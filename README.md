@@ -92,11 +92,10 @@ slope error counts in the intercept too.
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff run` in the run of
-.ci/run on a clean clone of commit 04d0737, with the kit's corner models: tt (3.3 V, 27 C), slow (ss with wcs
-passives and HBT, 2.7 V, -40 C) and fast (ff with bcs, 3.6 V, 85 C). That run ended in SIGNOFF FAIL only because
-signoff voided the slow trim run, whose supply ramp had stopped once and been repeated at finer steps; its figures
-below are those the bench printed, and the ramp now always runs at the finer step. Rows the specification binds
-are marked with their limit, and signoff/pending gives the reason for every row that is missed.
+.ci/run on a clean clone of commit ab3e211, which ended in SIGNOFF OPEN, with the kit's corner models: tt (3.3 V,
+27 C), slow (ss with wcs passives and HBT, 2.7 V, -40 C) and fast (ff with bcs, 3.6 V, 85 C). Rows the
+specification binds are marked with their limit, and signoff/pending gives the reason for every row that is
+missed.
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
@@ -105,7 +104,7 @@ are marked with their limit, and signoff/pending gives the reason for every row 
 | vce_start | enable.vce_max_v, -50 / -10 dBm | 1.5 V | 1.13 / 1.16 | 1.20 / 1.22 | 1.11 / 1.11 |
 | settle | enable.settle_ns, -50 / -10 dBm | 2000 ns | 490 / 488 | 622 / 632 | 488 / 485 |
 | slope | trim.slope_mv_db after trim | 19.2 to 20.8 | 19.97 | 18.59 (missed) | 20.81 (missed) |
-| intercept | trim.intercept_err_db after trim | +-1.5 dB | -0.16 | -0.66 | +0.64 |
+| intercept | trim.intercept_err_db after trim | +-1.5 dB | -0.15 | -0.66 | +0.64 |
 | intercept_untrimmed | trim.intercept_raw_db at 27 C, 3.3 V | reported | +1.25 | +1.80 | +0.93 |
 | copy_gain | replica.copy_gain_err_pct (loop-tracking figure) | +-3 % | 0.23 | 0.21 | 0.13 |
 | copy_gain_mismatch | replica, 30 samples a corner | +-3 % | -0.85 to +1.15 | -0.95 to +1.28 | -0.93 to +0.99 |
@@ -133,8 +132,9 @@ The rebuilt circuit has 226 MOS against about 340 before. A carrier run costs ab
 typical, 1.0 at slow and 1.3 to 1.5 at fast, where gear integration at 10 ps is used (cpu_s of the chain and enable
 benches in the CI run above). The trim search through d_cosim costs about 1.6 CPU-s a nanosecond, since the
 strobes, code changes and level shifters force shorter steps (81728 time points for 1.06 us at typical), and the
-trim bench with its two ramps and three carrier runs is the longest chain of runs. The CI run above took 2475 s on
-eight cores and 14398 CPU-seconds (4.0 CPU-hours); .ci/run prints both at its end.
+trim bench with its two ramps and three carrier runs is the longest chain of runs. The CI run above took 2510 s on
+eight cores and 14703 CPU-seconds (4.1 CPU-hours), inside the simulation budget's 60 minutes and 6 CPU-hours but
+over the 30 minutes the specification aims at; .ci/run prints both at its end.
 
 ## Simulation method
 
