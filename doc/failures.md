@@ -285,3 +285,12 @@ VCC, as the bias block's outputs do, and all 90 samples give a figure.
   has a 110-minute limit.
 - The enable bench used `pin_dbm` only inside an expression, and signoff refused it for never using `{pin_dbm}`.
   The deck now reads it as `.param pin_level={pin_dbm}`.
+- The first trim search through the new benches measured each strobe with `find v(vout,cmp_ref)`, which a measure
+  does not accept, so a 30-minute run ended without its decisions. The difference is now a vector of its own, and
+  tests/test_wholecircuit.py runs that measure on a deck of known shape.
+- The own row vce_ramp_off first had no `at` levels, so signoff ran the enable bench once more without an input
+  level and the bench failed on the missing SIGNOFF_PIN_DBM. The row now shares the enable runs at -50 and -10 dBm.
+- The enable bench first held its disabled ramp until VOUT stopped moving, but with EN low VOUT only leaks, and
+  every run failed at 3 us. With EN low the hold now ends at its first check.
+- The enable run at fast and -10 dBm hit signoff's 40-minute limit at 1.03 us of 1.2 us while it shared the cores
+  with other runs; the limits of the chain, enable and trim benches were raised to 60, 100 and 90 minutes.
