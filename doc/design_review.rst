@@ -30,7 +30,7 @@ names the bench; whether the row is met at each corner is in signoff/pending and
      - The reference base of cell 1 on 20 kohm alone adds 0.37 mV rms of noise and lifts the floor to -56 dBm.
      - serious
      - The reference base and the termination return sit on 10 pF of cap_cmim.
-     - noise bench (floor_dbm), chain bench at -60 and -50 dBm
+     - noise bench (floor_dbm), chain bench at -50 dBm (-60 dBm is no longer read, see signoff/pending)
    * - DR-4
      - The sum per 10 dB falls from 0.93 to 0.67 I_D across the range, and D0 and Dtop overshoot.
      - serious
