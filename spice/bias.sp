@@ -3,7 +3,9 @@
 
 * bandgap core
 * Current-mode bandgap: N1 and N2 hold vq1 and vr1 at one Vbe, so r2a and r2b add a Vbe/R share to the PTAT
-* current that r1 sets, and the core current is flat in temperature.
+* current that r1 sets. The share is chosen so that the current falls as rppd rises (170 ppm/K), because every
+* bandgap current ends in an rppd resistor (R_F, the V_REF resistor, the stage bias drop) and the slope and V_REF
+* follow the product. A flat current left the slope 1 % low at -40 C and 1 % high at 85 C.
 xq1 vq1 vq1 gnd gnd npn13G2 Nx=1
 xq2a vq2 vq2 gnd gnd npn13G2 Nx=1                 ; eight separate instances for the 1:8 centroid
 xq2b vq2 vq2 gnd gnd npn13G2 Nx=1
@@ -14,8 +16,8 @@ xq2f vq2 vq2 gnd gnd npn13G2 Nx=1
 xq2g vq2 vq2 gnd gnd npn13G2 Nx=1
 xq2h vq2 vq2 gnd gnd npn13G2 Nx=1
 xr1 vr1 vq2 gnd rppd w=1u l=30.8u                   ; 8 kohm, 6.5 uA PTAT at 27 C
-xr2a vq1 gnd gnd rppd w=1u l=203u                   ; 53 kohm, sets the flat temperature coefficient
-xr2b vr1 gnd gnd rppd w=1u l=203u
+xr2a vq1 gnd gnd rppd w=1u l=185u                   ; 48 kohm, makes the current times an rppd resistor flat in temperature
+xr2b vr1 gnd gnd rppd w=1u l=185u
 xn1 vbn vbn vq1 gnd sg13_hv_nmos w=40u l=4u as=19.2p ad=19.2p ps=81u pd=81u   ; 0.8 mV sigma for the pair, 1.5 % of the PTAT current
 xn2 dn2 vbn vr1 gnd sg13_hv_nmos w=40u l=4u as=19.2p ad=19.2p ps=81u pd=81u
 xn2c vbpc vbnc dn2 gnd sg13_hv_nmos w=40u l=1u as=19.2p ad=19.2p ps=81u pd=81u
@@ -54,18 +56,18 @@ xnd dd vnp gnd gnd sg13_hv_nmos w=4u l=2u m=10 as=1.9p ad=1.9p ps=9u pd=9u
 xndc ipdiv vbnc dd gnd sg13_hv_nmos w=4u l=1u m=10 as=1.9p ad=1.9p ps=9u pd=9u
 
 * bandgap outputs
-xpo1 so1 vbp vcc vcc sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=41u pd=41u
-xpo1c ibgdet vbpc so1 so1 sg13_hv_pmos w=20u l=0.5u as=9.6p ad=9.6p ps=41u pd=41u
-xpo2 so2 vbp vcc vcc sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=41u pd=41u
-xpo2c ibgoa vbpc so2 so2 sg13_hv_pmos w=20u l=0.5u as=9.6p ad=9.6p ps=41u pd=41u
-xpo4 so4 vbp vcc vcc sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=41u pd=41u
-xpo4c iboa vbpc so4 so4 sg13_hv_pmos w=20u l=0.5u as=9.6p ad=9.6p ps=41u pd=41u
+xpo1 so1 vbp vcc vcc sg13_hv_pmos w=18.75u l=1u as=9p ad=9p ps=38.5u pd=38.5u
+xpo1c ibgdet vbpc so1 so1 sg13_hv_pmos w=18.75u l=0.5u as=9p ad=9p ps=38.5u pd=38.5u
+xpo2 so2 vbp vcc vcc sg13_hv_pmos w=18.75u l=1u as=9p ad=9p ps=38.5u pd=38.5u
+xpo2c ibgoa vbpc so2 so2 sg13_hv_pmos w=18.75u l=0.5u as=9p ad=9p ps=38.5u pd=38.5u
+xpo4 so4 vbp vcc vcc sg13_hv_pmos w=18.75u l=1u as=9p ad=9p ps=38.5u pd=38.5u
+xpo4c iboa vbpc so4 so4 sg13_hv_pmos w=18.75u l=0.5u as=9p ad=9p ps=38.5u pd=38.5u
 * No cascode here, since neither the error amplifier nor the comparator needs an exact bias.
 xpo5 ibea vbp vcc vcc sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=41u pd=41u
 xpo6 ibcmp vbp vcc vcc sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=41u pd=41u
 
 * stage bias reference, VCC - V_BG/3
-xpn vnb vbp vcc vcc sg13_hv_pmos w=20u l=1u as=9.6p ad=9.6p ps=41u pd=41u
+xpn vnb vbp vcc vcc sg13_hv_pmos w=18.75u l=1u as=9p ad=9p ps=38.5u pd=38.5u
 xnn vnb vnb gnd gnd sg13_hv_nmos w=4u l=4u as=1.9p ad=1.9p ps=9u pd=9u
 xr4 vcc vref gnd rppd w=1u l=129u                   ; 33.6 kohm
 xmr vx vx vref vcc sg13_hv_pmos w=10u l=2u as=4.8p ad=4.8p ps=21u pd=21u

@@ -48,8 +48,8 @@ xrb6p vstg i6p gnd rhigh w=1u l=14.5u
 xrb6n vstg i6n gnd rhigh w=1u l=14.5u
 
 * detectors
-xdtop top acg mt fa fb ibgdet vcc gnd det_cell wt=3.44u   ; 0.86 I_D on the unlimited input (DR-4)
-xd0 in1 acg m0 fa fb ibgdet vcc gnd det_cell wt=3.44u
+xdtop top acg mt fa fb ibgdet vcc gnd det_cell units=24   ; 0.86 I_D on the unlimited input (DR-4)
+xd0 in1 acg m0 fa fb ibgdet vcc gnd det_cell units=24
 xd1 i2p i2n m2 fa fb ibgdet vcc gnd det_cell
 xd2 i3p i3n m3 fa fb ibgdet vcc gnd det_cell
 xd3 i4p i4n m4 fa fb ibgdet vcc gnd det_cell
@@ -68,11 +68,11 @@ xrm5n m5 i5n gnd rhigh w=1u l=7u
 xrm6p i6p m6 gnd rhigh w=1u l=7u
 xrm6n m6 i6n gnd rhigh w=1u l=7u
 
-* I_D reference, quarter slice of a detector tail
+* I_D reference, seven units against the tails' 28
 * The tails, the fold sink and the cascode bias all sit on the diode itself, so its only load is gate capacitance
 * and it settles within 0.3 us of EN. Any filter capacitor here loads the diode (about 47 kohm at 10 uA): the old
 * 10 kohm, 100 kohm and 2.1 pF made it creep for over 1 us.
-xmref ibgdet ibgdet sref gnd sg13_hv_nmos w=1u l=2u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xmref ibgdet ibgdet sref gnd sg13_hv_nmos w=1u l=4u m=7 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xrref sref gnd gnd rppd w=1u l=18u                  ; 4.8 kohm, four times the tail's 1.2 kohm
 cwire_ng ibgdet gnd 20f
 
@@ -80,15 +80,15 @@ cwire_ng ibgdet gnd 20f
 * The reference runs at 40 uA so the fold gate keeps up with the detector tails at start-up. The fold nodes still
 * dip to about 1.25 V at the slow corner as the tails turn on after EN, which leaves the chain below 1.2 V VCE.
 xmpref pg pg vcc vcc sg13_hv_pmos w=100u l=1u ng=8 as=38p ad=38p ps=208u pd=208u
-xmpsink pg ibgdet spg gnd sg13_hv_nmos w=4u l=2u as=1.52p ad=1.52p ps=8.76u pd=8.76u
-xrpsink spg gnd gnd rppd w=4u l=18u
+xmpsink pg ibgdet spg gnd sg13_hv_nmos w=1u l=4u m=28 as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xrpsink spg gnd gnd rppd w=1u l=4.5u
 xmfa fa pg vcc vcc sg13_hv_pmos w=800u l=1u ng=40 as=304p ad=304p ps=1.6m pd=1.6m   ; wide for 0.3 V of headroom
 xmfb fb pg vcc vcc sg13_hv_pmos w=800u l=1u ng=40 as=304p ad=304p ps=1.6m pd=1.6m
 
 * cascode gate: a diode at VCC - 0.35 V sets the fold nodes there
 xrcas vcc xs gnd rhigh w=1u l=25.5u                 ; 35 kohm at 10 uA
 xmcasd xs vcas vcas vcc sg13_hv_pmos w=5u l=0.5u as=1.9p ad=1.9p ps=12u pd=12u
-xmcass vcas ibgdet scas gnd sg13_hv_nmos w=1u l=2u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xmcass vcas ibgdet scas gnd sg13_hv_nmos w=1u l=4u m=7 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xrcass scas gnd gnd rppd w=1u l=18u
 xmca sum vcas fa vcc sg13_hv_pmos w=100u l=0.5u ng=10 as=38p ad=38p ps=220u pd=220u   ; 20 x the diode, equal at 0.2 mA
 xmcb mir vcas fb vcc sg13_hv_pmos w=100u l=0.5u ng=10 as=38p ad=38p ps=220u pd=220u

@@ -34,9 +34,9 @@ xrref vref gnd gnd rppd w=1u l=390u m=3
 xcref vref gnd cap_cmim w=12u l=12u                 ; 0.22 pF
 
 * fixed intercept offset and the bandgap half of the temperature term into the summing node
-* One unit is 2.5 uA, 15 mV at SLP = 32.
-xmoff1 xo g1 vcc vcc sg13_hv_pmos w=4u l=2u m=66 as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; 135 uA offset, puts 1.000 V at -30 dBm with codes at 32, and 30 uA bandgap
-xmoff2 sum g2 xo vcc sg13_hv_pmos w=4u l=1u m=66 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* One unit is 2.5 uA, 14 mV at SLP = 32.
+xmoff1 xo g1 vcc vcc sg13_hv_pmos w=4u l=2u m=70 as=1.36p ad=1.36p ps=8.68u pd=8.68u     ; 145 uA offset, puts 1.000 V at -30 dBm with codes at 32, and 30 uA bandgap
+xmoff2 sum g2 xo vcc sg13_hv_pmos w=4u l=1u m=70 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * temperature term, 3 * I_PTAT out of the summing node
 xmpt iptoa iptoa gnd gnd sg13_hv_nmos w=2u l=8u m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; also the dump gate line, about 1.1 V
@@ -69,30 +69,30 @@ xdc5 vcc iptoa dc5 gnd sg13_hv_nmos w=16u l=0.45u as=5.44p ad=5.44p ps=32.7u pd=
 * feedback resistor and slope ladder
 * A segment of 2^k steps is lengthened by one switch on-resistance (10 ohm), so it adds exactly 2^k steps when
 * its switch opens and no always-on dummies are needed.
-xcf vout sum cap_cmim w=22.9u l=22.9u              ; 0.8 pF, pole near 33 MHz at SLP = 32
-xrbase vout n6 gnd rppd w=4u l=69.05u               ; 96 steps less six on-resistances
-xr5a n6 r5a gnd rppd w=4u l=2.652u                  ; unit of 4 steps, 189 ohm
-xr5b r5a r5b gnd rppd w=4u l=2.652u
-xr5c r5b r5c gnd rppd w=4u l=2.652u
-xr5d r5c r5d gnd rppd w=4u l=2.652u
-xr5e r5d r5e gnd rppd w=4u l=2.652u
-xr5f r5e r5f gnd rppd w=4u l=2.652u
-xr5g r5f r5g gnd rppd w=4u l=2.652u
-xr5h r5g r5r gnd rppd w=4u l=2.652u
+xcf vout sum cap_cmim w=22.9u l=22.9u              ; 0.8 pF, pole near 36 MHz at SLP = 32
+xrbase vout n6 gnd rppd w=4u l=62.85u               ; 96 steps less six on-resistances
+xr5a n6 r5a gnd rppd w=4u l=2.4u                    ; unit of 4 steps, 172 ohm
+xr5b r5a r5b gnd rppd w=4u l=2.4u
+xr5c r5b r5c gnd rppd w=4u l=2.4u
+xr5d r5c r5d gnd rppd w=4u l=2.4u
+xr5e r5d r5e gnd rppd w=4u l=2.4u
+xr5f r5e r5f gnd rppd w=4u l=2.4u
+xr5g r5f r5g gnd rppd w=4u l=2.4u
+xr5h r5g r5r gnd rppd w=4u l=2.4u
 xr5r r5r n5 gnd rppd w=20u l=0.77u                  ; on-resistance
-xr4a n5 r4a gnd rppd w=4u l=2.652u
-xr4b r4a r4b gnd rppd w=4u l=2.652u
-xr4c r4b r4c gnd rppd w=4u l=2.652u
-xr4d r4c r4r gnd rppd w=4u l=2.652u
+xr4a n5 r4a gnd rppd w=4u l=2.4u
+xr4b r4a r4b gnd rppd w=4u l=2.4u
+xr4c r4b r4c gnd rppd w=4u l=2.4u
+xr4d r4c r4r gnd rppd w=4u l=2.4u
 xr4r r4r n4 gnd rppd w=20u l=0.77u
-xr3a n4 r3a gnd rppd w=4u l=2.652u
-xr3b r3a r3r gnd rppd w=4u l=2.652u
+xr3a n4 r3a gnd rppd w=4u l=2.4u
+xr3b r3a r3r gnd rppd w=4u l=2.4u
 xr3r r3r n3 gnd rppd w=20u l=0.77u
-xr2 n3 r2r gnd rppd w=4u l=2.652u
+xr2 n3 r2r gnd rppd w=4u l=2.4u
 xr2r r2r n2 gnd rppd w=20u l=0.77u
-xr1 n2 r1r gnd rppd w=4u l=2.652u m=2
+xr1 n2 r1r gnd rppd w=4u l=2.4u m=2
 xr1r r1r n1 gnd rppd w=20u l=0.77u
-xr0 n1 r0r gnd rppd w=4u l=2.652u m=4
+xr0 n1 r0r gnd rppd w=4u l=2.4u m=4
 xr0r r0r sum gnd rppd w=20u l=0.77u
 xss5 n5 sb5 n6 gnd sg13_hv_nmos w=200u l=0.45u ng=10 as=44p ad=38p ps=244u pd=204u   ; 10 ohm, low-voltage end of R_F
 xss4 n4 sb4 n5 gnd sg13_hv_nmos w=200u l=0.45u ng=10 as=44p ad=38p ps=244u pd=204u
