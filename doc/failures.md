@@ -294,3 +294,25 @@ VCC, as the bias block's outputs do, and all 90 samples give a figure.
   every run failed at 3 us. With EN low the hold now ends at its first check.
 - The enable run at fast and -10 dBm hit signoff's 40-minute limit at 1.03 us of 1.2 us while it shared the cores
   with other runs; the limits of the chain, enable and trim benches were raised to 60, 100 and 90 minutes.
+
+## Slope drift over temperature
+
+After the 27 C trim the slope read 18.59 mV/dB at the slow corner and 20.81 at the fast one (CI run of ab3e211),
+about -7 % and +4 % against the 2 % of drift budgeted. Detector sums at 2.4 GHz with the chain, bias and replica
+on their own (ss and tt at -40, 27 and 85 C, 2.7 and 3.3 V) split it up:
+
+- The detector tails lost 5.8 % of their current at -40 C and gained 2.6 % at 85 C against the 10 uA reference.
+  The tails were single 4u/2u devices mirrored from a 1u/2u diode, and the kit's model gives the two widths
+  different temperature behaviour. A mirror check of 28 units of 1u/2u against 7 of them moved 0.2 % over the
+  range. The tails, the fold sink and the cascode diode are now built from the reference's unit, at 1u/4u, since
+  at 1u/2u the tail current still moved 2.5 % a volt of VCC through channel-length modulation (1.1 % at 1u/4u).
+- The bandgap current was flat, so the slope followed R_F's 170 ppm/K. R2 is now shorter (203 um to 185 um), so
+  the bandgap current times an rppd resistor stays within 0.25 % from -40 to 85 C at tt, ss and ff, and the output
+  mirrors are narrower (20 um to 18.75 um) to keep their currents.
+- With the tails at their planned 40 uA the slope at codes 32 was 21.9 mV/dB. R_F is 8.8 % shorter and the offset
+  source four units larger, which gave 20.00 mV/dB and +0.10 dB at tt.
+
+Whole-circuit readings at -40 and -20 dBm with codes at 32, same process at 27 C and 3.3 V against the corner's
+temperature and supply, moved the slope -1.2 % (ss, -40 C, 2.7 V) and +0.1 % (ff, 85 C, 3.6 V), and the intercept
++0.14 dB and -0.15 dB. These were scratch runs on the committed circuit with the earlier copy cell, not a
+committed bench; the trim bench at each corner is the record.
