@@ -38,7 +38,7 @@ xdet2 i2p i2n m2 fa fb ng vcc 0 det_cell
 xnext i2p i2n o2p o2n biasn vcc 0 a0_cell
 
 * detector tails and fold nodes held by the bench
-xmng ibgdet ibgdet sng 0 sg13_hv_nmos w=1u l=2u as=0.38p ad=0.38p ps=2.76u pd=2.76u
+xmng ibgdet ibgdet sng 0 sg13_hv_nmos w=1u l=4u m=7 as=0.38p ad=0.38p ps=2.76u pd=2.76u
 xrng sng 0 0 rppd w=1u l=18u
 rng ibgdet ng 10k
 vfa fa 0 {vdd-0.35}

@@ -44,7 +44,7 @@ xpt st vpt vcc vcc sg13_hv_pmos w=13u l=1u as=6.2p ad=6.2p ps=27u pd=27u
 xptc vpt vbpc st st sg13_hv_pmos w=13u l=0.5u as=6.2p ad=6.2p ps=27u pd=27u
 
 * PTAT outputs
-* Short gates keep the PTAT line quick to start. Their 1 % of mismatch is trimmed with the rest.
+* Short gates keep the PTAT line quick to start.
 xpo3 so3 vpt vcc vcc sg13_hv_pmos w=10u l=1u as=4.8p ad=4.8p ps=21u pd=21u
 xpo3c iptoa vbpc so3 so3 sg13_hv_pmos w=10u l=0.5u as=4.8p ad=4.8p ps=21u pd=21u
 xpd sd vpt vcc vcc sg13_hv_pmos w=10u l=1u as=4.8p ad=4.8p ps=21u pd=21u
