@@ -316,3 +316,32 @@ Whole-circuit readings at -40 and -20 dBm with codes at 32, same process at 27 C
 temperature and supply, moved the slope -1.2 % (ss, -40 C, 2.7 V) and +0.1 % (ff, 85 C, 3.6 V), and the intercept
 +0.14 dB and -0.15 dB. These were scratch runs on the committed circuit with the earlier copy cell, not a
 committed bench; the trim bench at each corner is the record.
+
+## Copy cell rebuilt as a scaled array
+
+- The first scaled copy had one long rppd device a load. Its share of contact resistance (tc1rc -950 ppm/K against
+  170 ppm/K of sheet) is smaller than R_L's, so it drifted 1 % against R_L from 27 to 85 C and moved the chain
+  cell's gain by -0.13 dB. Each load is now ten units of R_L's own length in series, which track R_L within 0.01 %
+  at every corner and temperature.
+- The replica bench first read the chain cell's gain 200 ns after its probe step, which took in about 0.3 dB of the
+  pair's own heating (thermal time constant about 5 ns) that the carrier never sees. The step is now read 0.2 ns
+  after a 20 ps edge.
+- Hold and reversal switches with hysteresis and 1 ns edges stopped the replica bench at slow with "timestep too
+  small". The switches have no hysteresis, 10 ns edges and 10 Gohm off.
+- A replica transient that stopped early left its figures empty while the deck exited normally. The bench now
+  fails unless the transient reached its last time point.
+- With Nx = 4 the chain cell drifted -0.032 dB from its 27 C gain at -40 C (replica bench, chain_cell_drift_db),
+  against 0.03 dB a stage. Nx = 8 halves the pair's emitter-resistance share and gives -0.012 dB at slow and
+  -0.014 dB at fast. The 2.4 GHz gain it costs was recovered through the divider tap (unit 3.34 um to 4.58 um,
+  10.00 dB in the a0cell bench at tt), which raised the chain tail from 0.77 to 0.92 mA.
+
+## PTAT current mismatch
+
+The a0cell bench under 30 mismatch samples at tt gave 8.53 to 11.56 dB (0.73 dB sigma) against 9.5 to 10.5 dB, with
+the divider's inner tap between 34 and 84 mV. The divider current comes from the bias block's PTAT line, which has
+19 % sigma over 30 samples (bias block alone, tt). With the PTAT line's copy of Q1 made ideal it still has 12.5 %,
+so the core itself is most of it: Q1 against the Q2 group gives 2.8 mV of Delta-Vbe sigma (5 % of 54 mV), and the
+core's MOS pair and PMOS mirror add the rest. Q4 as sixteen instances mirrored from the Q2 group gave 8.7 %. The
+gain moves about 0.045 dB a percent of divider current at the present tap (u about 1.1), so a row over 30 samples
+needs about 2 % sigma. Not fixed yet: the core needs larger matched MOS and more npn13G2 instances on both sides,
+and every npn13G2 costs CPU time in each whole-circuit run.
