@@ -13,7 +13,7 @@ PROBED := benches/startup.sp
 all: build
 	$(SIGNOFF) sim $(CONFIG) chain --corner tt
 
-build: probes-check
+build: probes-check layout
 	bash benches/build_sar.sh
 
 probes:
@@ -51,3 +51,19 @@ block-%: build
 # RF integration method and step against trapezoidal integration at 10 ps, a record outside CI
 convergence: build
 	$(SIGNOFF) sim benches/blocks.toml convergence --corner tt
+
+# Block benches at the four crossings of benches/crossings.toml, a record outside CI
+.PHONY: crossings
+crossings:
+	@status=0; for bench in a0cell det ealoop outloop outstep comparator startup enstep replica; do \
+	  for corner in cold_high hot_low slow_bcs_passives fast_wcs_passives; do \
+	    echo "== $$bench at $$corner"; \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || status=1; \
+	  done; \
+	done; exit $$status
+
+# drawn cells of the replica loop into build/gds, from the kit's PCells
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+.PHONY: layout
+layout:
+	$(LAYOUT_PYTHON) layout/core.py build/gds
