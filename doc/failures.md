@@ -345,3 +345,17 @@ core's MOS pair and PMOS mirror add the rest. Q4 as sixteen instances mirrored f
 gain moves about 0.045 dB a percent of divider current at the present tap (u about 1.1), so a row over 30 samples
 needs about 2 % sigma. Not fixed yet: the core needs larger matched MOS and more npn13G2 instances on both sides,
 and every npn13G2 costs CPU time in each whole-circuit run.
+
+## Layout of the core
+
+- KLayout's mirror flag flips about the x axis, so the A/0 cell's second npn13G2 came out upside down and LVS found
+  inn and outp shorted. It is now placed with a 180 degree rotation and the mirror, a flip about the y axis. The
+  planted layout fault puts the old placement back.
+- A one-cut via stack left its inner metals as 0.29 x 0.2 um islands, under the minimum area of Metal2 to Metal4.
+  Each inner layer now gets a 0.76 x 0.2 um pad, 0.25 um clear of an npn13G2 emitter strap.
+- The npn13G2 emitter strap is centred 7.5 nm below the device origin, so vias on it fell off the 5 nm grid (1152
+  Via2 and 192 Metal3 errors). Via and wire centres are rounded to 10 nm.
+- The copy cell's degeneration string reached the tail's source bar with a straight strap that missed the bar, and
+  LVS found src open. An elbow joins them.
+- The generated VCE probes of the startup bench still listed the old copy cell, so `make build` stopped on
+  "benches/startup.sp is out of date" until `make probes` regenerated them for the 256-device array.
