@@ -442,19 +442,27 @@ def draw_copy_cell():
         raise ValueError(f"copy_cell: {count} a side does not fill rows of {COPY_COLUMNS} in {COPY_PATTERN}")
     pattern = COPY_PATTERN * (rows // len(COPY_PATTERN))
 
-    # array with a ring of dummies; device (i, j) sits in column i and row j
+    # array with a dummy row above and below; device (i, j) sits in column i and row j
+    # Columns 0 and COPY_COLUMNS + 1 are only positions for the ground straps. Every row holds one side, so its
+    # two end devices are edge devices on both sides alike, while the top and bottom rows (both side A in ABBA)
+    # need dummies next to them. Every simulated dummy costs as much CPU time as a working device (a ring of 68
+    # raised the whole-circuit runs by 60 %).
     npn = sheet.variant("npn13G2", Nx=1)
     pitch_x, pitch_y = npn.bbox.width(), npn.bbox.height()
     origin_x, origin_y = -npn.bbox.left, -npn.bbox.bottom
     grid = {}
     for j in range(rows + 2):
         for i in range(COPY_COLUMNS + 2):
-            grid[i, j] = sheet.place("npn13G2", origin_x + i * pitch_x, origin_y + j * pitch_y, Nx=1)
+            x, y = origin_x + i * pitch_x, origin_y + j * pitch_y
+            if i in (0, COPY_COLUMNS + 1):
+                grid[i, j] = Placed(npn, pya.DCplxTrans(x, y))
+            else:
+                grid[i, j] = sheet.place("npn13G2", x, y, Nx=1)
     left, right = grid[0, 0].bbox.left, grid[COPY_COLUMNS + 1, 0].bbox.right
     bottom, top = grid[0, 0].bbox.bottom, grid[0, rows + 1].bbox.top
 
     # dummies: every terminal on one Metal1 ring at ground, so LVS drops them
-    ring = [key for key in grid if key[0] in (0, COPY_COLUMNS + 1) or key[1] in (0, rows + 1)]
+    ring = [key for key in grid if key[1] in (0, rows + 1) and 0 < key[0] <= COPY_COLUMNS]
     for key in ring:
         b, c = grid[key].pin("b"), grid[key].pin("c")
         x = b.center().x

@@ -359,3 +359,8 @@ and every npn13G2 costs CPU time in each whole-circuit run.
   LVS found src open. An elbow joins them.
 - The generated VCE probes of the startup bench still listed the old copy cell, so `make build` stopped on
   "benches/startup.sp is out of date" until `make probes` regenerated them for the 256-device array.
+- With the copy array inside a ring of 68 shorted dummies, the extracted copy cell made a whole-circuit carrier run
+  cost 61 % more CPU time than with the schematic (150 ns at tt from a settled state: 230 s against 143 s; the same
+  extraction without the dummies took 143 s). Each row of the array holds one side, so the dummies at the row ends
+  guarded both sides alike; only the top and bottom rows, both on side A, need them. The array keeps a dummy row
+  above and below (32 devices).
