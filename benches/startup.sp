@@ -36,8 +36,8 @@ xrd3 d2 d3 0 rppd w=2u l=11u
 
 .control
 * begin vce saves (written by benches/vce_probes.py)
-* 306 npn13G2 below xdut (bosun_top)
-save v(xdut.xbias.c4) v(xdut.xbias.vq1) v(xdut.xbias.vq2) v(xdut.xchain.fa) v(xdut.xchain.fb) v(xdut.xchain.o1n)
+* 200 npn13G2 below xdut (bosun_top)
+save v(xdut.xbias.c1) v(xdut.xbias.c2) v(xdut.xbias.e2) v(xdut.xchain.fa) v(xdut.xchain.fb) v(xdut.xchain.o1n)
 save v(xdut.xchain.o1p) v(xdut.xchain.o2n) v(xdut.xchain.o2p) v(xdut.xchain.o3n) v(xdut.xchain.o3p) v(xdut.xchain.o4n)
 save v(xdut.xchain.o4p) v(xdut.xchain.o5n) v(xdut.xchain.o5p) v(xdut.xchain.o6n) v(xdut.xchain.o6p) v(xdut.xchain.xa1.tail)
 save v(xdut.xchain.xa2.tail) v(xdut.xchain.xa3.tail) v(xdut.xchain.xa4.tail) v(xdut.xchain.xa5.tail) v(xdut.xchain.xa6.tail) v(xdut.xchain.xd0.tail)
@@ -86,55 +86,165 @@ echo "whole_start_ns = $&whole_ns"
 let idd_on_ma = icc[n-1] * 1e3
 echo "idd_on_ma = $&idd_on_ma"
 * begin vce probes (written by benches/vce_probes.py)
-let vce_this = vecmax(v(xdut.xbias.vq1) - 0)
+let vce_this = vecmax(v(xdut.xbias.c1) - 0)
 if vce_this > $vce_peak
   set vce_peak = "$&vce_this"
-  set vce_where = xdut.xbias.xq1
+  set vce_where = xdut.xbias.xq1a
 end
-let vce_this = vecmax(v(xdut.xbias.vq2) - 0)
+let vce_this = vecmax(v(xdut.xbias.c1) - 0)
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq1b
+end
+let vce_this = vecmax(v(xdut.xbias.c1) - 0)
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq1c
+end
+let vce_this = vecmax(v(xdut.xbias.c1) - 0)
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq1d
+end
+let vce_this = vecmax(v(xdut.xbias.c1) - 0)
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq1e
+end
+let vce_this = vecmax(v(xdut.xbias.c1) - 0)
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq1f
+end
+let vce_this = vecmax(v(xdut.xbias.c1) - 0)
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq1g
+end
+let vce_this = vecmax(v(xdut.xbias.c1) - 0)
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq1h
+end
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
 if vce_this > $vce_peak
   set vce_peak = "$&vce_this"
   set vce_where = xdut.xbias.xq2a
 end
-let vce_this = vecmax(v(xdut.xbias.vq2) - 0)
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
 if vce_this > $vce_peak
   set vce_peak = "$&vce_this"
   set vce_where = xdut.xbias.xq2b
 end
-let vce_this = vecmax(v(xdut.xbias.vq2) - 0)
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
 if vce_this > $vce_peak
   set vce_peak = "$&vce_this"
   set vce_where = xdut.xbias.xq2c
 end
-let vce_this = vecmax(v(xdut.xbias.vq2) - 0)
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
 if vce_this > $vce_peak
   set vce_peak = "$&vce_this"
   set vce_where = xdut.xbias.xq2d
 end
-let vce_this = vecmax(v(xdut.xbias.vq2) - 0)
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
 if vce_this > $vce_peak
   set vce_peak = "$&vce_this"
   set vce_where = xdut.xbias.xq2e
 end
-let vce_this = vecmax(v(xdut.xbias.vq2) - 0)
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
 if vce_this > $vce_peak
   set vce_peak = "$&vce_this"
   set vce_where = xdut.xbias.xq2f
 end
-let vce_this = vecmax(v(xdut.xbias.vq2) - 0)
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
 if vce_this > $vce_peak
   set vce_peak = "$&vce_this"
   set vce_where = xdut.xbias.xq2g
 end
-let vce_this = vecmax(v(xdut.xbias.vq2) - 0)
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
 if vce_this > $vce_peak
   set vce_peak = "$&vce_this"
   set vce_where = xdut.xbias.xq2h
 end
-let vce_this = vecmax(v(xdut.xbias.c4) - 0)
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
 if vce_this > $vce_peak
   set vce_peak = "$&vce_this"
-  set vce_where = xdut.xbias.xq4
+  set vce_where = xdut.xbias.xq2i
+end
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq2j
+end
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq2k
+end
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq2l
+end
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq2m
+end
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq2n
+end
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq2o
+end
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq2p
+end
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq2q
+end
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq2r
+end
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq2s
+end
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq2t
+end
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq2u
+end
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq2v
+end
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq2w
+end
+let vce_this = vecmax(v(xdut.xbias.c2) - v(xdut.xbias.e2))
+if vce_this > $vce_peak
+  set vce_peak = "$&vce_this"
+  set vce_where = xdut.xbias.xq2x
 end
 let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
 if vce_this > $vce_peak
@@ -456,326 +566,6 @@ if vce_this > $vce_peak
   set vce_peak = "$&vce_this"
   set vce_where = xdut.xrep.xcopy.xqa64
 end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa65
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa66
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa67
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa68
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa69
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa70
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa71
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa72
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa73
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa74
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa75
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa76
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa77
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa78
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa79
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa80
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa81
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa82
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa83
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa84
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa85
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa86
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa87
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa88
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa89
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa90
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa91
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa92
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa93
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa94
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa95
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa96
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa97
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa98
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa99
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa100
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa101
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa102
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa103
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa104
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa105
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa106
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa107
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa108
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa109
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa110
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa111
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa112
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa113
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa114
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa115
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa116
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa117
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa118
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa119
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa120
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa121
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa122
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa123
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa124
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa125
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa126
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa127
-end
-let vce_this = vecmax(v(xdut.xrep.copyn) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqa128
-end
 let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
 if vce_this > $vce_peak
   set vce_peak = "$&vce_this"
@@ -1095,326 +885,6 @@ let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
 if vce_this > $vce_peak
   set vce_peak = "$&vce_this"
   set vce_where = xdut.xrep.xcopy.xqb64
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb65
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb66
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb67
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb68
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb69
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb70
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb71
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb72
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb73
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb74
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb75
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb76
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb77
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb78
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb79
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb80
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb81
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb82
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb83
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb84
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb85
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb86
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb87
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb88
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb89
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb90
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb91
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb92
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb93
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb94
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb95
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb96
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb97
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb98
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb99
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb100
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb101
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb102
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb103
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb104
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb105
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb106
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb107
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb108
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb109
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb110
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb111
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb112
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb113
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb114
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb115
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb116
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb117
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb118
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb119
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb120
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb121
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb122
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb123
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb124
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb125
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb126
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb127
-end
-let vce_this = vecmax(v(xdut.xrep.copyp) - v(xdut.xrep.xcopy.tail))
-if vce_this > $vce_peak
-  set vce_peak = "$&vce_this"
-  set vce_where = xdut.xrep.xcopy.xqb128
 end
 let vce_this = vecmax(v(xdut.xchain.o1n) - v(xdut.xchain.xa1.tail))
 if vce_this > $vce_peak

@@ -25,8 +25,10 @@ xrln8 loadn7 loadn8 gnd rppd w=5u l=1.65u
 xrln9 loadn8 loadn9 gnd rppd w=5u l=1.65u
 xrln10 loadn9 outn gnd rppd w=5u l=1.65u
 
-* pair, 128 Nx = 1 instances a side in common centroid
+* pair, 64 Nx = 1 instances a side in common centroid
 * Every instance gets its own emitter-area draw, so keep them as separate instances and never merge them with m.
+* Sixty-four a side leave the pair at about 0.5 % of gain sigma. Each instance costs about 13 us of CPU time at every
+* Newton iteration of a whole-circuit run, and 128 a side doubled the trim bench's search.
 xqa1 outn inp tail gnd npn13G2 Nx=1
 xqa2 outn inp tail gnd npn13G2 Nx=1
 xqa3 outn inp tail gnd npn13G2 Nx=1
@@ -91,70 +93,6 @@ xqa61 outn inp tail gnd npn13G2 Nx=1
 xqa62 outn inp tail gnd npn13G2 Nx=1
 xqa63 outn inp tail gnd npn13G2 Nx=1
 xqa64 outn inp tail gnd npn13G2 Nx=1
-xqa65 outn inp tail gnd npn13G2 Nx=1
-xqa66 outn inp tail gnd npn13G2 Nx=1
-xqa67 outn inp tail gnd npn13G2 Nx=1
-xqa68 outn inp tail gnd npn13G2 Nx=1
-xqa69 outn inp tail gnd npn13G2 Nx=1
-xqa70 outn inp tail gnd npn13G2 Nx=1
-xqa71 outn inp tail gnd npn13G2 Nx=1
-xqa72 outn inp tail gnd npn13G2 Nx=1
-xqa73 outn inp tail gnd npn13G2 Nx=1
-xqa74 outn inp tail gnd npn13G2 Nx=1
-xqa75 outn inp tail gnd npn13G2 Nx=1
-xqa76 outn inp tail gnd npn13G2 Nx=1
-xqa77 outn inp tail gnd npn13G2 Nx=1
-xqa78 outn inp tail gnd npn13G2 Nx=1
-xqa79 outn inp tail gnd npn13G2 Nx=1
-xqa80 outn inp tail gnd npn13G2 Nx=1
-xqa81 outn inp tail gnd npn13G2 Nx=1
-xqa82 outn inp tail gnd npn13G2 Nx=1
-xqa83 outn inp tail gnd npn13G2 Nx=1
-xqa84 outn inp tail gnd npn13G2 Nx=1
-xqa85 outn inp tail gnd npn13G2 Nx=1
-xqa86 outn inp tail gnd npn13G2 Nx=1
-xqa87 outn inp tail gnd npn13G2 Nx=1
-xqa88 outn inp tail gnd npn13G2 Nx=1
-xqa89 outn inp tail gnd npn13G2 Nx=1
-xqa90 outn inp tail gnd npn13G2 Nx=1
-xqa91 outn inp tail gnd npn13G2 Nx=1
-xqa92 outn inp tail gnd npn13G2 Nx=1
-xqa93 outn inp tail gnd npn13G2 Nx=1
-xqa94 outn inp tail gnd npn13G2 Nx=1
-xqa95 outn inp tail gnd npn13G2 Nx=1
-xqa96 outn inp tail gnd npn13G2 Nx=1
-xqa97 outn inp tail gnd npn13G2 Nx=1
-xqa98 outn inp tail gnd npn13G2 Nx=1
-xqa99 outn inp tail gnd npn13G2 Nx=1
-xqa100 outn inp tail gnd npn13G2 Nx=1
-xqa101 outn inp tail gnd npn13G2 Nx=1
-xqa102 outn inp tail gnd npn13G2 Nx=1
-xqa103 outn inp tail gnd npn13G2 Nx=1
-xqa104 outn inp tail gnd npn13G2 Nx=1
-xqa105 outn inp tail gnd npn13G2 Nx=1
-xqa106 outn inp tail gnd npn13G2 Nx=1
-xqa107 outn inp tail gnd npn13G2 Nx=1
-xqa108 outn inp tail gnd npn13G2 Nx=1
-xqa109 outn inp tail gnd npn13G2 Nx=1
-xqa110 outn inp tail gnd npn13G2 Nx=1
-xqa111 outn inp tail gnd npn13G2 Nx=1
-xqa112 outn inp tail gnd npn13G2 Nx=1
-xqa113 outn inp tail gnd npn13G2 Nx=1
-xqa114 outn inp tail gnd npn13G2 Nx=1
-xqa115 outn inp tail gnd npn13G2 Nx=1
-xqa116 outn inp tail gnd npn13G2 Nx=1
-xqa117 outn inp tail gnd npn13G2 Nx=1
-xqa118 outn inp tail gnd npn13G2 Nx=1
-xqa119 outn inp tail gnd npn13G2 Nx=1
-xqa120 outn inp tail gnd npn13G2 Nx=1
-xqa121 outn inp tail gnd npn13G2 Nx=1
-xqa122 outn inp tail gnd npn13G2 Nx=1
-xqa123 outn inp tail gnd npn13G2 Nx=1
-xqa124 outn inp tail gnd npn13G2 Nx=1
-xqa125 outn inp tail gnd npn13G2 Nx=1
-xqa126 outn inp tail gnd npn13G2 Nx=1
-xqa127 outn inp tail gnd npn13G2 Nx=1
-xqa128 outn inp tail gnd npn13G2 Nx=1
 
 xqb1 outp inn tail gnd npn13G2 Nx=1
 xqb2 outp inn tail gnd npn13G2 Nx=1
@@ -220,70 +158,6 @@ xqb61 outp inn tail gnd npn13G2 Nx=1
 xqb62 outp inn tail gnd npn13G2 Nx=1
 xqb63 outp inn tail gnd npn13G2 Nx=1
 xqb64 outp inn tail gnd npn13G2 Nx=1
-xqb65 outp inn tail gnd npn13G2 Nx=1
-xqb66 outp inn tail gnd npn13G2 Nx=1
-xqb67 outp inn tail gnd npn13G2 Nx=1
-xqb68 outp inn tail gnd npn13G2 Nx=1
-xqb69 outp inn tail gnd npn13G2 Nx=1
-xqb70 outp inn tail gnd npn13G2 Nx=1
-xqb71 outp inn tail gnd npn13G2 Nx=1
-xqb72 outp inn tail gnd npn13G2 Nx=1
-xqb73 outp inn tail gnd npn13G2 Nx=1
-xqb74 outp inn tail gnd npn13G2 Nx=1
-xqb75 outp inn tail gnd npn13G2 Nx=1
-xqb76 outp inn tail gnd npn13G2 Nx=1
-xqb77 outp inn tail gnd npn13G2 Nx=1
-xqb78 outp inn tail gnd npn13G2 Nx=1
-xqb79 outp inn tail gnd npn13G2 Nx=1
-xqb80 outp inn tail gnd npn13G2 Nx=1
-xqb81 outp inn tail gnd npn13G2 Nx=1
-xqb82 outp inn tail gnd npn13G2 Nx=1
-xqb83 outp inn tail gnd npn13G2 Nx=1
-xqb84 outp inn tail gnd npn13G2 Nx=1
-xqb85 outp inn tail gnd npn13G2 Nx=1
-xqb86 outp inn tail gnd npn13G2 Nx=1
-xqb87 outp inn tail gnd npn13G2 Nx=1
-xqb88 outp inn tail gnd npn13G2 Nx=1
-xqb89 outp inn tail gnd npn13G2 Nx=1
-xqb90 outp inn tail gnd npn13G2 Nx=1
-xqb91 outp inn tail gnd npn13G2 Nx=1
-xqb92 outp inn tail gnd npn13G2 Nx=1
-xqb93 outp inn tail gnd npn13G2 Nx=1
-xqb94 outp inn tail gnd npn13G2 Nx=1
-xqb95 outp inn tail gnd npn13G2 Nx=1
-xqb96 outp inn tail gnd npn13G2 Nx=1
-xqb97 outp inn tail gnd npn13G2 Nx=1
-xqb98 outp inn tail gnd npn13G2 Nx=1
-xqb99 outp inn tail gnd npn13G2 Nx=1
-xqb100 outp inn tail gnd npn13G2 Nx=1
-xqb101 outp inn tail gnd npn13G2 Nx=1
-xqb102 outp inn tail gnd npn13G2 Nx=1
-xqb103 outp inn tail gnd npn13G2 Nx=1
-xqb104 outp inn tail gnd npn13G2 Nx=1
-xqb105 outp inn tail gnd npn13G2 Nx=1
-xqb106 outp inn tail gnd npn13G2 Nx=1
-xqb107 outp inn tail gnd npn13G2 Nx=1
-xqb108 outp inn tail gnd npn13G2 Nx=1
-xqb109 outp inn tail gnd npn13G2 Nx=1
-xqb110 outp inn tail gnd npn13G2 Nx=1
-xqb111 outp inn tail gnd npn13G2 Nx=1
-xqb112 outp inn tail gnd npn13G2 Nx=1
-xqb113 outp inn tail gnd npn13G2 Nx=1
-xqb114 outp inn tail gnd npn13G2 Nx=1
-xqb115 outp inn tail gnd npn13G2 Nx=1
-xqb116 outp inn tail gnd npn13G2 Nx=1
-xqb117 outp inn tail gnd npn13G2 Nx=1
-xqb118 outp inn tail gnd npn13G2 Nx=1
-xqb119 outp inn tail gnd npn13G2 Nx=1
-xqb120 outp inn tail gnd npn13G2 Nx=1
-xqb121 outp inn tail gnd npn13G2 Nx=1
-xqb122 outp inn tail gnd npn13G2 Nx=1
-xqb123 outp inn tail gnd npn13G2 Nx=1
-xqb124 outp inn tail gnd npn13G2 Nx=1
-xqb125 outp inn tail gnd npn13G2 Nx=1
-xqb126 outp inn tail gnd npn13G2 Nx=1
-xqb127 outp inn tail gnd npn13G2 Nx=1
-xqb128 outp inn tail gnd npn13G2 Nx=1
 
 * tail, one finger of the chain cell's and four of its degeneration units
 * The gate sits on biasn directly: no carrier here, and the loop loses a pole.

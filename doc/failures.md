@@ -364,3 +364,13 @@ and every npn13G2 costs CPU time in each whole-circuit run.
   extraction without the dummies took 143 s). Each row of the array holds one side, so the dummies at the row ends
   guarded both sides alike; only the top and bottom rows, both on side A, need them. The array keeps a dummy row
   above and below (32 devices).
+
+## CPU time of the copy array
+
+With the 128-a-side copy array the trim bench's search at slow and fast took about 1800 CPU-s against about 700
+before, and the whole trim bench 2221 and 2345 CPU-s (trim runs of commit c323f78, schematic), which would have
+left CI over its 60 minutes once the extracted cells were in. A 150 ns carrier run at tt from a settled state
+took 70.5 s with the old four-a-side copy, 92.5 s with 64 a side and 142.5 s with 128 a side, so each npn13G2
+costs about 13 us at every Newton iteration, and the shorted dummies about four times that. The copy now has 64
+Nx = 1 instances a side. The replica bench with 30 samples gave 0.53 %, 0.55 % and 0.55 % sigma of the copy's own
+gain at tt, slow and fast (worst -1.65 %), inside the 1 % budget.
