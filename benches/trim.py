@@ -9,7 +9,7 @@ TRIM_VDD_DIG = 1.2
 READ_LEVELS = [-40, -20]
 SAR_LEVEL_DBM = -30
 # Half an intercept step (0.16 dB at 20 mV/dB) below 1.000 V, so the search rounds instead of truncating.
-SAR_REFERENCE_V = 1.000 - 0.0032
+SAR_REFERENCE_V = 1.000 - 0.0029
 SAR_PERIOD_S = 50e-9
 SAR_START_S = 120e-9
 SAR_STOP_S = 1.06e-6
