@@ -118,10 +118,13 @@ fix is not built yet say so.
      - The copy-cell figure divided the copy's output by its input with the loop closed, which the loop holds at
        the divider ratio whatever the copy's offset. By input reversal the first copy has 4.5 % sigma.
      - serious
-     - The figure becomes the copy's own gain by input reversal at the held bias, and the copy a quarter-current
-       array of at least 128 Nx = 1 instances a side. Not built yet: the replica bench still prints the
-       loop-tracking ratio, and the row copy_gain_mismatch is open in signoff/pending.
-     - replica bench at three corners with 30 samples (after the change)
+     - The replica bench holds BIASN once the loop has settled, reverses the copy's input and prints the copy's
+       own gain, with the loop-tracking ratio and the chain cell's gain beside it. The copy is a quarter-current
+       array of 64 Nx = 1 instances a side in common centroid with loads of ten R_L units. Thirty samples give
+       0.53 to 0.55 % sigma at tt, slow and fast, worst -1.65 % (signoff sim of the replica bench on commit
+       7c4c201, schematic). The 128 a side of the plan doubled the trim bench's CPU time, and 64 a side meet the
+       1 % budget.
+     - replica bench at three corners with 30 samples; the planted fault copy_load_unit_skipped
    * - RV-2
      - The trim search kept bits with VOUT 9 to 12 mV below CMP_REF, so the intercept at typical was +1.15 dB.
      - serious
@@ -159,19 +162,23 @@ fix is not built yet say so.
      - A scaled copy carries none of the chain pair's emitter resistance, so the chain cell drifts 0.13 dB low at
        -40 C after a 27 C trim.
      - serious
-     - To be built with the copy array: the replica bench prints the chain cell's gain against its 27 C value.
-     - replica bench at slow and fast (after the change)
+     - The replica bench prints the chain cell's gain against a 27 C run on the same process and supply. The chain
+       pair is Nx = 8, which halves its emitter-resistance share: +0.010 dB at slow and -0.015 dB at fast, and
+       up to +0.042 dB in one of 30 samples at slow (same run as RV-1).
+     - replica bench at slow and fast
    * - RV-8
      - The first budget did not add up for the copy array's 256 devices.
      - serious
-     - The budget is restated in CPU time as well as minutes.
-     - .ci/run (wall and CPU time)
+     - The budget is restated in CPU time as well as minutes. Each npn13G2 costs about 13 us at every Newton
+       iteration, so the copy array has 64 devices a side and dummy rows only above and below it.
+     - .ci/run (wall and CPU time), cpu_s of every whole-circuit bench
    * - RV-9
      - One settling cycle and slow ICP edges leave up to 0.9 of a step at the strobe.
      - serious
      - Two settling cycles and one strobe cycle a bit at 20 MHz; the ICP pins keep push-pull shifters, and only
-       the static SLP pins lose theirs.
-     - trim bench, decision lines
+       the static SLP pins lose theirs. The ICP shifters drive the ladder's MSB switch with edges of 0.2 to 1.5 ns
+       at tt, slow, fast and both supply crossings.
+     - trim bench, decision lines; icpedge block bench
    * - RV-10
      - A 1 us no-carrier phase ends while the bias is still within 5 % of final.
      - serious
