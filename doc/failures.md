@@ -338,13 +338,26 @@ committed bench; the trim bench at each corner is the record.
 ## PTAT current mismatch
 
 The a0cell bench under 30 mismatch samples at tt gave 8.53 to 11.56 dB (0.73 dB sigma) against 9.5 to 10.5 dB, with
-the divider's inner tap between 34 and 84 mV. The divider current comes from the bias block's PTAT line, which has
-19 % sigma over 30 samples (bias block alone, tt). With the PTAT line's copy of Q1 made ideal it still has 12.5 %,
-so the core itself is most of it: Q1 against the Q2 group gives 2.8 mV of Delta-Vbe sigma (5 % of 54 mV), and the
-core's MOS pair and PMOS mirror add the rest. Q4 as sixteen instances mirrored from the Q2 group gave 8.7 %. The
-gain moves about 0.045 dB a percent of divider current at the present tap (u about 1.1), so a row over 30 samples
-needs about 2 % sigma. Not fixed yet: the core needs larger matched MOS and more npn13G2 instances on both sides,
-and every npn13G2 costs CPU time in each whole-circuit run.
+the divider's inner tap between 34 and 84 mV. The divider current came from the bias block's PTAT line, which had
+19 % sigma over 30 samples (bias block alone, tt). The core's PMOS mirror carried the whole bandgap current (21.6
+uA), so 1 % of mirror mismatch became 5 % of its 6.5 uA PTAT part, and Q4, one instance copying Q1, added about
+14 %. The chain cell's gain moves about 0.045 dB a percent of divider current at the present tap.
+
+The PTAT current now has a core of its own: eight Nx = 1 instances against 24 Nx = 10 instances with R1 in their
+emitters, the first at twice the current through a PMOS mirror, collectors compared through an NMOS pair and one
+follower driving both bases. R1 carries V_T ln 60 (about 106 mV), so mirror errors enter divided by ln 60, and the
+npn13G2 mismatch averages over 32 instances. The PTAT outputs are MOS copies of that line, and the bandgap core
+takes a PTAT share from it. Over 30 samples the PTAT outputs have 1.6 % and 1.2 % sigma and the bandgap outputs
+1.5 % (was 4 %); the a0cell bench gave 9.47 to 10.26 dB (0.18 dB sigma). Start-up and the enable step are within
+40 ns of before at every corner (startup and enstep benches before and after, scratch copy of the tree).
+
+- At ff, 85 C with EN low, leakage floated the new follower's gate to 0.7 V and it drew 2.3 uA through the disable
+  device. An NMOS switch gated by EN in the follower's drain brings the off current to 3 nA.
+- The first sizing (PTAT PMOS at L = 5 um, 8u/8u NMOS mirror) settled to 5 % about 640 ns after EN, against about
+  240 ns for the old core, since the kick released as soon as the PTAT line moved and the large gates then charged
+  from about 10 uA. L = 2 um PMOS and 4u/4u NMOS fixed it, at 1.6 % sigma instead of 1.2 %.
+- A cascode on the bandgap core's PTAT share improved its supply rejection to 0.01 % but moved it -0.32 % at ss and
+  -40 C, so that device has none.
 
 ## Layout of the core
 
