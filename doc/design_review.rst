@@ -197,4 +197,4 @@ fix is not built yet say so.
      - Carrier runs use trapezoidal integration at 30 ps (1.7 mV below a 10 ps trapezoidal run at -30 dBm). At
        85 C with bcs HBT models trapezoidal runs stop on an npn13G2 self-heating NaN, and those runs use gear at
        10 ps (1.4 mV low in the review's convergence run).
-     - every carrier run; the convergence make target is not built yet
+     - every carrier run; `make convergence` (doc/convergence.md)

@@ -21,7 +21,7 @@ temperature.
         +-------+----------+-- (I1+I2) and I3 on two fold nodes, I3 mirrored and subtracted
                                               |
                               output amplifier: R_F || C_F, slope ladder SLP, intercept ladder ICP -> VOUT
- replica: PTAT current -> divider (43 mV / 137 mV) -> copy cell -> folded-cascode DDA -> BIASN
+ replica: PTAT current -> divider (60 mV / 190 mV) -> copy cell -> folded-cascode DDA -> BIASN
  trim:    comparator (VOUT against CMP_REF on CMP_CLK) -> CMP_OUT -> trim_sar -> ICP
 ```
 
@@ -36,7 +36,9 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make` | builds the trim logic for d_cosim and runs the main reading of the whole circuit at typical (the chain bench) |
 | `make check` | CI's test command: builds everything, runs the measurement-code tests, `signoff run` on every configuration in signoff/, and prints signoff/pending |
 | `make sim-BENCH CORNER=slow` | one bench at one corner while designing |
-| `make block-BENCH CORNER=slow` | one block bench of benches/blocks.toml (det, comparator, outstep, enstep, sar_cosim) |
+| `make block-BENCH CORNER=slow` | one bench of benches/blocks.toml (det, comparator, outstep, icpedge, sar_cosim, enstep, chainlow) |
+| `make layout` | draws the copy cell, the A/0 cell and the divider into build/gds (part of `make check`) |
+| `make crossings` | the block benches at the crossings of process, passives, supply and temperature, a record kept outside CI |
 | `make convergence` | the -30 dBm reading under each integration method and step against trapezoidal integration at 10 ps, a record kept outside CI |
 | `make probes` | rewrites the VCE probe list of the startup deck after an npn13G2 is added or moved |
 
@@ -46,16 +48,16 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim,
 
 | block | file | contents |
 |---|---|---|
-| A/0 cell | spice/a0_cell.sp | npn13G2 pair (Nx = 4), 250 ohm rppd loads, sg13_hv tail with 400 ohm degeneration and a gate RC to BIASN |
-| detector | spice/det_cell.sp | full-wave G/0 cell, (I1 + I2) - I3 = I_D tanh^2(v/4V_T), I_D = 40 uA |
+| A/0 cell | spice/a0_cell.sp | npn13G2 pair (Nx = 8), 250 ohm rppd loads, sg13_hv tail with 400 ohm degeneration and a gate RC to BIASN |
+| detector | spice/det_cell.sp | full-wave G/0 cell, (I1 + I2) - I3 = I_D tanh^2(v/4V_T), I_D = 40 uA from 28 units of the chain's 1u/4u reference |
 | chain | spice/chain.sp | input network, five cells and a dummy stage, seven detectors, fold sources and the subtracting mirror |
-| copy cell | spice/copy_cell.sp | the A/0 cell with each pair device as four Nx = 1 instances |
-| divider | spice/divider.sp | 65 rppd units, outer over inner 117/37 = 3.1622 |
+| copy cell | spice/copy_cell.sp | a quarter-current copy of the A/0 cell: 64 Nx = 1 instances a side in common centroid, loads of ten R_L units |
+| divider | spice/divider.sp | 61 rppd units, outer over inner 117/37 = 3.1622, inner tap about 60 mV at 100 uA |
 | error amplifier | spice/ea.sp | folded-cascode DDA with degenerated tails and fold sources, sg13_hv NMOS inputs of 840 um2 |
 | replica | spice/replica.sp | divider, copy cell and error amplifier as the loop |
 | output amplifier | spice/outamp.sp | two-stage Miller op amp settling to 1 mV in 70 ns, R_F with the slope ladder, intercept ladder, temperature term |
 | comparator | spice/comparator.sp | cascoded PMOS preamplifier with rppd loads, StrongARM latch, hold |
-| bias | spice/bias.sp | current-mode bandgap, PTAT line, start-up and enable, the VCC - 0.35 V stage bias |
+| bias | spice/bias.sp | PTAT core (8 against 24 instances at V_T ln 60), bandgap current whose product with an rppd resistor is flat, start-up and enable, the VCC - 0.35 V stage bias |
 | level shifters | spice/level_up.sp, spice/level_code.sp, spice/level_down.sp | EN and CMP_CLK (held low without VDD12), the ICP pins, CMP_OUT; the static SLP pins drive the slope switches directly |
 | top | spice/bosun_top.sp | all of the above |
 | trim logic | rtl/trim_sar.sv | successive approximation of the intercept code |
@@ -70,7 +72,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | VOUT | out | 0.2 to 1.9 V | log output, load 10 kohm in parallel with 10 pF |
 | EN | in | 1.2 V logic | enable; the part stays off while VDD12 is absent |
 | SLP[5:0] | in | 1.2 V logic | slope code, 0.75 to 1.25 of nominal R_F in steps of 0.79 %, 32 is nominal |
-| ICP[5:0] | in | 1.2 V logic | intercept code, 6.3 mV (0.32 dB) a step, a higher code lowers VOUT |
+| ICP[5:0] | in | 1.2 V logic | intercept code, about 5.7 mV (0.29 dB) a step, a higher code lowers VOUT |
 | CMP_REF | in | 0.2 to 1.9 V | reference from the tester |
 | CMP_CLK | in | 1.2 V logic | comparator strobe, decision on the rising edge |
 | CMP_OUT | out | 1.2 V logic | high when VOUT > CMP_REF |
@@ -150,7 +152,8 @@ Carrier runs use trapezoidal integration at 30 ps. On the schematic before the b
 200 ns run at typical from the settled state read 1.0014 V at -30 dBm with codes at 32, against 1.0031 V with
 trapezoidal integration at 10 ps (1.7 mV low). With bcs HBT models at 85 C the trapezoidal runs stopped on a NaN
 in an npn13G2's self-heating at 20 and 30 ps and with added damping, so those runs use gear at 10 ps. `make
-convergence` repeats the comparison on the committed circuit; its result is not recorded yet. At 5 ns steps the
+convergence` repeats the comparison on the whole circuit; on commit 9d567e1 trapezoidal integration at 30 ps read
+1.81 mV and gear at 10 ps 1.37 mV below the trapezoidal 10 ps run (doc/convergence.md). At 5 ns steps the
 ramp stopped now and then on an npn13G2 that starts from zero current, in the bias core or the copy cell, so it
 runs at 1 ns.
 
