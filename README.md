@@ -91,6 +91,23 @@ CMP_REF sits half an intercept step below 1.000 V so the search rounds to the ne
 The intercept after trim is judged as the zero crossing of the line through the -40 and -20 dBm readings, so a
 slope error counts in the intercept too.
 
+## Layout
+
+layout/core.py draws three cells of the core from the kit's PCells with KLayout: the copy cell (its 128 pair
+devices in a 16 by 8 common-centroid array, one side a row in the order ABBA, with a row of shorted dummies above
+and below, the load strings above and the tail below), one A/0 cell (pair and loads mirror-symmetric) and the
+divider (units in one row, inner and outer segments interleaved on a common centroid, a dummy at each end). The
+sizes come from the netlists in spice/, so a size change there needs no edit of the script. `make layout` writes
+build/gds; signoff/copy_cell.toml, signoff/a0_cell.toml and signoff/divider.toml check each cell's DRC and LVS and
+simulate its row on the capacitance-only extraction, and every bench of signoff/bosun.toml uses the three
+extractions. The pictures are written by `$PYTHON_EXE layout/core.py build/gds --png doc`.
+
+| copy cell (129.8 x 101.6 um) | A/0 cell (43.7 x 28.8 um) |
+|---|---|
+| ![copy cell](doc/layout_copy_cell.png) | ![A/0 cell](doc/layout_a0_cell.png) |
+
+![divider, 318.5 x 19.7 um](doc/layout_divider.png)
+
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff run` in the run of
