@@ -30,7 +30,14 @@ set sums = ( )
 foreach lev $levels
   let amp = 2*sqrt(0.1*exp($lev*0.2302585))
   alter @vrf[sin] = [ 0 $&amp 2.4g ]
+  destroy all
   tran 40p 60n 0 40p
+  let tlast = 0
+  let tlast = time[length(time) - 1]
+  if tlast < 59.9n
+    echo "Error: the run at $lev dBm stopped early"
+    quit 1
+  end
   meas tran isum avg i(vsum) from=40n to=60n
   let idet = isum*1e6
   set sums = ( $sums $&idet )

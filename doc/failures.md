@@ -387,3 +387,23 @@ took 70.5 s with the old four-a-side copy, 92.5 s with 64 a side and 142.5 s wit
 costs about 13 us at every Newton iteration, and the shorted dummies about four times that. The copy now has 64
 Nx = 1 instances a side. The replica bench with 30 samples gave 0.53 %, 0.55 % and 0.55 % sigma of the copy's own
 gain at tt, slow and fast (worst -1.65 %), inside the 1 % budget.
+
+## Misses at the crossings
+
+The block benches at the four crossings (doc/crossings.md, schematic, no mismatch) found two blocks that miss,
+neither mended yet, both in signoff/pending:
+
+- Error amplifier at ff, 85 C and 2.7 V: 17.7 dB of DC loop gain against 72 to 82 dB everywhere else. BIASN must
+  reach 2.19 V there, while the output cascode's source sits at 2.22 V, so the cascode is in triode. The copy's own
+  gain reads -0.8 % and the chain cell drifts -0.087 dB from its 27 C gain. BIASN rose by about 0.1 V when the chain
+  tail went from 0.77 to 0.92 mA.
+- Start-up at ss, -40 C and 3.6 V: 1.56 V collector to emitter at cell 3, 74 ns after VCC reaches 3.6 V, against
+  1.5 V. The stage bias dips about 0.6 V below VCC while BIASN is still at 1.3 V of its final 1.76 V, so the
+  emitters follow the bases down while the collectors stay at VCC.
+
+The intercept-code step from 32 to 0 at SLP = 63 settles in 74 and 77 ns at the passive crossings against the 70 ns
+of the simulation budget; the cause is not found. On the circuit before the PTAT core was rebuilt, several runs stopped
+with "timestep too small" (det at 85 C with bcs HBT, startup and enstep at ss with bcs passives, enstep at cold and
+high supply, the comparator at ff with wcs passives) and ran through with reltol 1e-4, so those are numerical; the
+enstep and startup stops were gone with the new core. The det bench read a stopped level as 0 uA and went on, and
+only the simulator's error text voided the run; it now fails when a level's transient stops early.
