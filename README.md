@@ -169,8 +169,8 @@ Carrier runs use trapezoidal integration at 30 ps. On the schematic before the b
 200 ns run at typical from the settled state read 1.0014 V at -30 dBm with codes at 32, against 1.0031 V with
 trapezoidal integration at 10 ps (1.7 mV low). With bcs HBT models at 85 C the trapezoidal runs stopped on a NaN
 in an npn13G2's self-heating at 20 and 30 ps and with added damping, so those runs use gear at 10 ps. `make
-convergence` repeats the comparison on the whole circuit; on commit 9d567e1 trapezoidal integration at 30 ps read
-1.81 mV and gear at 10 ps 1.37 mV below the trapezoidal 10 ps run (doc/convergence.md). At 5 ns steps the
+convergence` repeats the comparison on the whole circuit; on commit b3aa0da trapezoidal integration at 30 ps read
+1.12 mV and gear at 10 ps 1.10 mV below the trapezoidal 10 ps run at -30 dBm (doc/convergence.md, schematic). At 5 ns steps the
 ramp stopped now and then on an npn13G2 that starts from zero current, in the bias core or the copy cell, so it
 runs at 1 ns.
 

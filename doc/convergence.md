@@ -35,5 +35,16 @@ of margin, so the check should be repeated whenever the chain or the output ampl
 Note that gear at 10 ps is checked here at typical only. It is used only at 85 C with bcs HBT models, where no
 trapezoidal reference can be run, so the rule has not been shown at the corner where that method is actually used.
 
-Later commits changed the bias block, the detectors, the output amplifier, the A/0 cell and the copy cell. The
-figures above hold for 9d567e1 until the target is run again.
+## Result on the rebuilt circuit
+
+The target ran again on commit b3aa0da (new PTAT core, detector tails from the reference's unit, 64-a-side copy
+array, Nx = 8 chain pair), schematic, in a clean worktree, 921 CPU-s in all.
+
+| method | step | -40 dBm (V) | -30 dBm (V) | -30 dBm against trapezoidal at 10 ps | rule | analysis time (s) |
+|---|---|---|---|---|---|---|
+| trapezoidal | 10 ps | 0.8120 | 1.0099 | reference | | 304 |
+| trapezoidal | 30 ps | 0.8112 | 1.0088 | -1.12 mV | within 2 mV | 139 |
+| gear | 10 ps | 0.8112 | 1.0088 | -1.10 mV | within 2 mV | 382 |
+| gear | 30 ps | 0.8007 | 0.9986 | -11.29 mV | outside | 157 |
+
+Both choices stay within the rule at typical, trapezoidal integration at 30 ps now with 0.88 mV of margin.
