@@ -31,8 +31,8 @@ DIVIDER_ORDER = ("feed upper1 inner1 lower1 inner6 upper2 inner2 lower2 inner7 i
                  "inner8 lower3 inner4 upper3 inner9 lower4 inner5 upper4 return").split()
 
 # Rows of the copy cell's pair array, bottom to top: A is the device on inp, B the one on inn.
-# ABBA repeats, so both sides share one centroid in x and in y.
-COPY_PATTERN = "ABBA"
+# Both sides share one centroid in y, and each has one of the two edge rows.
+COPY_PATTERN = "ABBABAAB"
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "ThickGateOx": (44, 0),
@@ -442,11 +442,11 @@ def draw_copy_cell():
         raise ValueError(f"copy_cell: {count} a side does not fill rows of {COPY_COLUMNS} in {COPY_PATTERN}")
     pattern = COPY_PATTERN * (rows // len(COPY_PATTERN))
 
-    # array with a dummy row above and below; device (i, j) sits in column i and row j
-    # Columns 0 and COPY_COLUMNS + 1 are only positions for the ground straps. Every row holds one side, so its
-    # two end devices are edge devices on both sides alike, while the top and bottom rows (both side A in ABBA)
-    # need dummies next to them. Every simulated dummy costs as much CPU time as a working device (a ring of 68
-    # raised the whole-circuit runs by 60 %).
+    # array without dummy devices; device (i, j) sits in column i and row j
+    # The outer columns and rows are empty positions that set the buses' places. Each row holds one side, so its
+    # two end devices are edge devices on both sides alike, and the row order gives each side one edge row. No
+    # dummy npn13G2 is drawn: the extraction keeps every dummy, and each one cost four to five working devices'
+    # CPU time in every whole-circuit run (32 dummies raised a carrier run from 89 s to 130 s).
     npn = sheet.variant("npn13G2", Nx=1)
     pitch_x, pitch_y = npn.bbox.width(), npn.bbox.height()
     origin_x, origin_y = -npn.bbox.left, -npn.bbox.bottom
@@ -454,26 +454,12 @@ def draw_copy_cell():
     for j in range(rows + 2):
         for i in range(COPY_COLUMNS + 2):
             x, y = origin_x + i * pitch_x, origin_y + j * pitch_y
-            if i in (0, COPY_COLUMNS + 1):
+            if i in (0, COPY_COLUMNS + 1) or j in (0, rows + 1):
                 grid[i, j] = Placed(npn, pya.DCplxTrans(x, y))
             else:
                 grid[i, j] = sheet.place("npn13G2", x, y, Nx=1)
     left, right = grid[0, 0].bbox.left, grid[COPY_COLUMNS + 1, 0].bbox.right
     bottom, top = grid[0, 0].bbox.bottom, grid[0, rows + 1].bbox.top
-
-    # dummies: every terminal on one Metal1 ring at ground, so LVS drops them
-    ring = [key for key in grid if key[1] in (0, rows + 1) and 0 < key[0] <= COPY_COLUMNS]
-    for key in ring:
-        b, c = grid[key].pin("b"), grid[key].pin("c")
-        x = b.center().x
-        sheet.rect("Metal1", x - 0.35, b.bottom, x + 0.35, c.top)
-    for j in (0, rows + 1):
-        c = grid[0, j].pin("c")
-        sheet.rect("Metal1", grid[0, j].pin("b").center().x - 0.35, c.bottom,
-                   grid[COPY_COLUMNS + 1, j].pin("b").center().x + 0.35, c.top)
-    for i in (0, COPY_COLUMNS + 1):
-        x = grid[i, 0].pin("b").center().x
-        sheet.rect("Metal1", x - 0.35, grid[i, 0].pin("c").bottom, x + 0.35, grid[i, rows + 1].pin("b").top)
 
     # row lines on Metal3, one via a terminal
     lines = {}
@@ -569,7 +555,7 @@ def draw_copy_cell():
         raise ValueError("copy_cell: the degeneration string starts on its bottom side")
     sheet.elbow("Metal1", source, tail["source"])
 
-    # ground rail under everything, tied to the dummy ring at both lower corners
+    # ground rail under everything, with substrate ties at both lower corners
     ground_end = ends["gnd"]
     rail_y = row_y + unit.bbox.bottom - 1.5
     ground = sheet.hwire("Metal1", left, right, rail_y, 1.0)
@@ -577,9 +563,7 @@ def draw_copy_cell():
     sheet.rect("Metal1", ground_end.left, ground_end.bottom, jog_x + 0.25, ground_end.top)
     sheet.vwire("Metal1", jog_x, rail_y, ground_end.top)
     for i in (0, COPY_COLUMNS + 1):
-        x = grid[i, 0].pin("b").center().x
-        sheet.vwire("Metal1", x, rail_y, grid[i, 0].pin("b").top, 0.7)
-        sheet.substrate_tie(x, rail_y)
+        sheet.substrate_tie(grid[i, 0].pin("b").center().x, rail_y)
     sheet.label("gnd", "Metal1", ground)
     check_ports(sheet, ports)
     return sheet

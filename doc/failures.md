@@ -375,8 +375,11 @@ takes a PTAT share from it. Over 30 samples the PTAT outputs have 1.6 % and 1.2 
 - With the copy array inside a ring of 68 shorted dummies, the extracted copy cell made a whole-circuit carrier run
   cost 61 % more CPU time than with the schematic (150 ns at tt from a settled state: 230 s against 143 s; the same
   extraction without the dummies took 143 s). Each row of the array holds one side, so the dummies at the row ends
-  guarded both sides alike; only the top and bottom rows, both on side A, need them. The array keeps a dummy row
-  above and below (32 devices).
+  guarded both sides alike; only the top and bottom rows, both on side A, need them. The array then kept a dummy
+  row above and below (32 devices). Those rows came out floating (their Metal1 no longer reached the ground rail,
+  and LVS drops a shorted dummy on any net), and they still raised a 150 ns carrier run at tt from 89 s to 130 s.
+  Each shorted dummy costs four to five working devices' CPU time. The array now has no dummy devices, and its
+  row order ABBABAAB gives each side one of the two edge rows.
 
 ## CPU time of the copy array
 
