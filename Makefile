@@ -29,12 +29,23 @@ probes-check:
 test:
 	$(PYTHON) -m unittest discover -s tests -v
 
+# the drawn cells' configurations run side by side, three cores each, then the whole circuit's
+CELL_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(CONFIGS))
+
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	@mkdir -p build/logs; status=0; \
+	for config in $(CELL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config -j 3 > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait; \
+	for config in $(CELL_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.log; \
+	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	echo "== signoff run $(CONFIG)"; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending (open items, printed on every run)"
