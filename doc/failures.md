@@ -410,3 +410,12 @@ with "timestep too small" (det at 85 C with bcs HBT, startup and enstep at ss wi
 high supply, the comparator at ff with wcs passives) and ran through with reltol 1e-4, so those are numerical; the
 enstep and startup stops were gone with the new core. The det bench read a stopped level as 0 uA and went on, and
 only the simulator's error text voided the run; it now fails when a level's transient stops early.
+
+## Planted circuit fault after the layout
+
+The CI run of commit f332f6e ended in SIGNOFF FAIL on one item: the planted fault that shortened a copy load by a
+unit was not caught. Once the copy cell is drawn, every bench simulates its extraction, so a patch to
+spice/copy_cell.sp no longer reaches the simulation, and the layout script refuses a load string with a dangling
+unit. The patch also no longer applied after the array was halved. The circuit fault is now a slip in the error
+amplifier, which is not drawn: one fold-source resistor typed 86.5 um instead of 89 um, which puts the copy's own
+gain 4.0 % high at tt (replica bench on a patched copy of the tree).
