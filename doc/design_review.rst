@@ -170,7 +170,7 @@ fix is not built yet say so.
      - The first budget did not add up for the copy array's 256 devices.
      - serious
      - The budget is restated in CPU time as well as minutes. Each npn13G2 costs about 13 us at every Newton
-       iteration, so the copy array has 64 devices a side and dummy rows only above and below it.
+       iteration, so the copy array has 64 devices a side and no dummy devices.
      - .ci/run (wall and CPU time), cpu_s of every whole-circuit bench
    * - RV-9
      - One settling cycle and slow ICP edges leave up to 0.9 of a step at the strobe.
