@@ -110,50 +110,60 @@ uses the three extractions. The pictures are written by `$PYTHON_EXE layout/core
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), simulated by `signoff run` in the run of
-.ci/run on a clean clone of commit ab3e211, which ended in SIGNOFF OPEN, with the kit's corner models: tt (3.3 V,
-27 C), slow (ss with wcs passives and HBT, 2.7 V, -40 C) and fast (ff with bcs, 3.6 V, 85 C). Rows the
-specification binds are marked with their limit, and signoff/pending gives the reason for every row that is
-missed.
+The figures below come from the run of .ci/run on a clean clone of commit a77dd79, which ended in SIGNOFF OPEN for every configuration, with
+the kit's corner models: tt (3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.7 V, -40 C) and fast (ff with bcs,
+3.6 V, 85 C). The copy cell, the A/0 cells and the divider are simulated from their capacitance-only extraction
+(drawn by layout/core.py), every other block from its schematic. Rows the specification binds are marked with
+their limit, and signoff/pending gives the reason for every row that is missed.
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| main_tt, main | chain.step_dev_pct | 20 % at tt, 40 % | 4.62 | 4.70 | 7.55 |
-| vce | chain.vce_max_v | 1.5 V | 1.19 | 1.24 | 1.14 |
-| vce_start | enable.vce_max_v, -50 / -10 dBm | 1.5 V | 1.13 / 1.16 | 1.20 / 1.22 | 1.11 / 1.11 |
-| settle | enable.settle_ns, -50 / -10 dBm | 2000 ns | 490 / 488 | 622 / 632 | 488 / 485 |
-| slope | trim.slope_mv_db after trim | 19.2 to 20.8 | 19.97 | 18.59 (missed) | 20.81 (missed) |
-| intercept | trim.intercept_err_db after trim | +-1.5 dB | -0.15 | -0.66 | +0.64 |
-| intercept_untrimmed | trim.intercept_raw_db at 27 C, 3.3 V | reported | +1.25 | +1.80 | +0.93 |
-| copy_gain | replica.copy_gain_err_pct (loop-tracking figure) | +-3 % | 0.23 | 0.21 | 0.13 |
-| copy_gain_mismatch | replica, 30 samples a corner | +-3 % | -0.85 to +1.15 | -0.95 to +1.28 | -0.93 to +0.99 |
-| cell_gain | a0cell.gain_db at 2.4 GHz | 9.5 to 10.5 dB | 9.93 | | |
-| ea_phase_margin | ealoop.pm_deg | 50 deg | 81.3 | 81.7 | 81.1 |
-| out_phase_margin | outloop.pm_deg | 50 deg | 63.4 | 69.2 | 56.1 |
-| idd | idd.idd_ma | 12 mA | 8.18 | | |
-| startup | startup.start_ns | 2000 ns | 1021 | 1116 | 1018 |
-| vce_ramp (own) | startup.vce_max_v | 1.5 V | 1.14 | 1.19 | 1.12 |
-| off_without_logic_supply (own) | startup.idd_off_ua | 10 uA | 0.10 | 0.02 | 0.44 |
-| vce_ramp_off (own) | enable.vce_ramp_off_v | 1.5 V | 1.19 | 1.25 | 1.05 |
-| noise_floor | noise.floor_dbm, a .noise estimate | reported | -63.0 | -63.9 | -62.1 |
+| main_tt, main | chain.step_dev_pct | 20 % at tt, 40 % | 3.79 | 3.94 | 5.95 |
+| vce | chain.vce_max_v | 1.5 V | 1.18 | 1.23 | 1.12 |
+| vce_start | enable.vce_max_v, -50 / -10 dBm | 1.5 V | 1.31 / 1.33 | 1.41 / 1.44 | 1.16 / 1.19 |
+| settle | enable.settle_ns, -50 / -10 dBm | 2000 ns | 467 / 474 | 590 / 601 | 444 / 465 |
+| slope | trim.slope_mv_db after trim | 19.2 to 20.8 | 20.00 | 19.66 | 20.11 |
+| intercept | trim.intercept_err_db after trim | +-1.5 dB | -0.15 | -0.47 | +0.35 |
+| intercept_untrimmed | trim.intercept_raw_db at 27 C, 3.3 V | reported | -0.59 | +1.27 | -2.21 |
+| copy_gain | replica.copy_gain_err_pct, the copy's own gain | +-3 % | +0.06 | +0.05 | -0.00 |
+| copy_gain_mismatch | replica, 30 samples a corner | +-3 % | -1.28 to +0.78 | -1.19 to +0.83 | -1.52 to +0.80 |
+| cell_gain | a0cell.gain_db at 2.4 GHz | 9.5 to 10.5 dB | 10.00 | | |
+| ea_phase_margin | ealoop.pm_deg | 50 deg | 77.4 | 77.0 | 77.5 |
+| out_phase_margin | outloop.pm_deg | 50 deg | 62.2 | 67.5 | 55.4 |
+| idd | idd.idd_ma | 12 mA | 7.94 | | |
+| startup | startup.start_ns | 2000 ns | 1041 | 1162 | 1018 |
+| vce_ramp (own) | startup.vce_max_v | 1.5 V | 1.35 | 1.42 | 1.23 |
+| off_without_logic_supply (own) | startup.idd_off_ua | 10 uA | 0.04 | 0.02 | 0.16 |
+| vce_ramp_off (own) | enable.vce_ramp_off_v | 1.5 V | 1.08 | 1.09 | 0.98 |
+| noise_floor | noise.floor_dbm, a .noise estimate | reported | -63.5 | -63.7 | -63.4 |
 
-The slope code found at 27 C and 3.3 V was 26, 25 and 28, and the intercept code 35, 36 and 34 at tt, slow and
-fast. Every strobe of the search decides with the sign of VOUT minus CMP_REF, which the trim bench prints, and the
-search ends within half a step of 1.000 V. The copy-cell figure is still the loop-tracking ratio, which cannot see
-the copy's own offset; signoff/pending says so.
+The drawn cells' own configurations (same CI run) pass DRC and LVS. Their rows are measured only on a bench whose
+blocks are all drawn, so the items on the extracted cell with the rest of the loop as schematic stand in: the copy
+cell's own gain over 30 samples reads -1.36 to +1.84 % at tt, slow and fast, the copy's gain with the extracted
+divider -0.94 to +1.32 %, and the extracted A/0 cell 9.50 to 10.28 dB over 27 of 30 samples at tt (one of them
+0.0003 dB under 9.5 dB), while the other 3 samples found no operating point in the a0cell bench.
 
-The chain's readings at typical with both codes at 32 are 0.608, 0.810, 1.020, 1.229, 1.434 and 1.632 V from -50 to
+The slope code found at 27 C and 3.3 V was 33, 29 and 37, and the intercept code 32, 31 and 33 at tt,
+slow and fast. After the 27 C trim the slope moves -1.7 % to the slow corner and about +0.6 % to the fast one, against
+-7 % and +4 % before the detector tails and the bandgap current were rebuilt (doc/failures.md).
+
+The chain's readings at typical with both codes at 32 are 0.611, 0.805, 1.003, 1.201, 1.394 and 1.581 V from -50 to
 0 dBm, and 0.381 V with no input (chain bench in the same CI run).
+
+Records outside CI, each on the schematic: `make block-chainlow` read 0.445 V at -60 dBm and 0.609 V at -50 dBm at
+typical (a step 18 % short of 200 mV, VCE at most 1.11 V; commit c323f78); the icpedge bench gives the ICP level
+shifters edges of 0.2 to 1.5 ns into the ladder's MSB switch at tt, slow, fast and both supply crossings (commit
+7b6ad94); doc/crossings.md and doc/convergence.md hold the crossings and the integration check.
 
 ## Simulation time
 
-The rebuilt circuit has 226 MOS against about 340 before. A carrier run costs about 0.7 CPU-s an RF nanosecond at
-typical, 1.0 at slow and 1.3 to 1.5 at fast, where gear integration at 10 ps is used (cpu_s of the chain and enable
-benches in the CI run above). The trim search through d_cosim costs about 1.6 CPU-s a nanosecond, since the
-strobes, code changes and level shifters force shorter steps (81728 time points for 1.06 us at typical), and the
-trim bench with its two ramps and three carrier runs is the longest chain of runs. The CI run above took 2510 s on
-eight cores and 14703 CPU-seconds (4.1 CPU-hours), inside the simulation budget's 60 minutes and 6 CPU-hours but
-over the 30 minutes the specification aims at; .ci/run prints both at its end.
+The circuit has 128 npn13G2 in the copy array, 32 in the bias block and about 40 in the chain and detectors. Each
+npn13G2 costs about 13 us at every Newton iteration, so the array has 64 devices a side rather than 128, and no
+dummy devices. A carrier run costs about 0.7 CPU-s an RF nanosecond at typical, 0.95 at slow and 1.5 at fast, where
+gear integration at 10 ps is used (cpu_s of the chain benches in the CI run above). The trim search through d_cosim
+is the longest chain of runs (about 1950 CPU-s a corner). The CI run above took 3140 s on eight cores and
+18057 CPU-seconds (5.0 CPU-hours), inside the simulation budget's 60 minutes and 6 CPU-hours but over the 30
+minutes the specification aims at; .ci/run prints both at its end.
 
 ## Simulation method
 
