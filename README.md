@@ -110,11 +110,11 @@ uses the three extractions. The pictures are written by `$PYTHON_EXE layout/core
 
 ## Results
 
-The figures below come from the run of .ci/run on a clean clone of commit a77dd79, which ended in SIGNOFF OPEN for every configuration, with
-the kit's corner models: tt (3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.7 V, -40 C) and fast (ff with bcs,
-3.6 V, 85 C). The copy cell, the A/0 cells and the divider are simulated from their capacitance-only extraction
-(drawn by layout/core.py), every other block from its schematic. Rows the specification binds are marked with
-their limit, and signoff/pending gives the reason for every row that is missed.
+The figures below come from the run of .ci/run on a clean clone of commit a77dd79, which ended in SIGNOFF OPEN for
+every configuration, with the kit's corner models: tt (3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.7 V, -40
+C) and fast (ff with bcs, 3.6 V, 85 C). The copy cell, the A/0 cells and the divider are simulated from their
+capacitance-only extraction (drawn by layout/core.py), every other block from its schematic. Rows the specification
+binds are marked with their limit, and signoff/pending gives the reason for every row that is missed.
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
