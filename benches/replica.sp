@@ -159,10 +159,13 @@ while $run <= $runs
   end
 end
 
-let drift_db = db($gain_corner / $gain_room)
-let dc_drift_db = db($dc_gain_corner / $dc_gain_room)
-echo "chain_cell_drift_db = $&drift_db"
-echo "chain_cell_dc_drift_db = $&dc_drift_db"
+* At 27 C there is no second run to compare with, so no drift is printed there.
+if $runs = 2
+  let drift_db = db($gain_corner / $gain_room)
+  let dc_drift_db = db($dc_gain_corner / $dc_gain_room)
+  echo "chain_cell_drift_db = $&drift_db"
+  echo "chain_cell_dc_drift_db = $&dc_drift_db"
+end
 rusage time
 .endc
 .end

@@ -27,8 +27,8 @@ xrln10 loadn9 outn gnd rppd w=5u l=1.65u
 
 * pair, 64 Nx = 1 instances a side in common centroid
 * Every instance gets its own emitter-area draw, so keep them as separate instances and never merge them with m.
-* Sixty-four a side leave the pair at about 0.5 % of gain sigma. Each instance costs about 13 us of CPU time at every
-* Newton iteration of a whole-circuit run, and 128 a side doubled the trim bench's search.
+* With 64 a side the copy's own gain had 0.5 to 0.8 % sigma over 30 samples at every corner. Each instance costs
+* about 13 us of CPU time at every Newton iteration of a whole-circuit run, and 128 a side doubled the trim search.
 xqa1 outn inp tail gnd npn13G2 Nx=1
 xqa2 outn inp tail gnd npn13G2 Nx=1
 xqa3 outn inp tail gnd npn13G2 Nx=1

@@ -419,3 +419,9 @@ spice/copy_cell.sp no longer reaches the simulation, and the layout script refus
 unit. The patch also no longer applied after the array was halved. The circuit fault is now a slip in the error
 amplifier, which is not drawn: one fold-source resistor typed 86.5 um instead of 89 um, which puts the copy's own
 gain 4.0 % high at tt (replica bench on a patched copy of the tree).
+
+## Replica bench printing a constant
+
+At tt the replica bench printed chain_cell_drift_db = 0, since its 27 C reference run is the corner run itself; no
+row read it, but it was a figure that could not fail. The bench now prints the drift only where a second run at
+27 C was made (slow and fast).
