@@ -78,3 +78,16 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 .PHONY: layout
 layout:
 	$(LAYOUT_PYTHON) layout/core.py build/gds
+
+# trim_sar through the stock OpenROAD flow, slow and fast corners (also a bench of signoff/bosun.toml)
+.PHONY: flow
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow
+
+# the model records at each corner (benches/blocks.toml, outside CI), then the datasheet plots from doc/records
+.PHONY: records plots
+records: build
+	for corner in tt slow fast; do $(SIGNOFF) sim benches/blocks.toml modelrecords --corner $$corner || exit 1; done
+
+plots:
+	$(PYTHON) doc/plots.py

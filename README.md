@@ -27,7 +27,8 @@ temperature.
 
 ## Set-up
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, Python 3 and
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD
+with the stock OpenROAD flow in `$FLOW_HOME`, KLayout's Python module in `$PYTHON_EXE`, Magic, Netgen, Python 3 and
 `signoff`, the sign-off command of this project's flow. Only a run whose last line is `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that every failure is on the pending list (signoff/pending), which CI prints.
 
@@ -41,6 +42,9 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make crossings` | the block benches at the crossings of process, passives, supply and temperature, a record kept outside CI |
 | `make convergence` | the -30 dBm reading under each integration method and step against trapezoidal integration at 10 ps, a record kept outside CI |
 | `make probes` | rewrites the VCE probe list of the startup deck after an npn13G2 is added or moved |
+| `make flow` | trim_sar through the stock OpenROAD flow (also a bench of `make check`) |
+| `make records` | the model's transfer curve, conformance and frequency records at tt, slow and fast into doc/records, kept outside CI |
+| `make plots` | the datasheet's plots from doc/records (needs matplotlib) |
 
 `.ci/run` checks the tools and calls `make check`.
 
@@ -61,6 +65,12 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | level shifters | spice/level_up.sp, spice/level_code.sp, spice/level_down.sp | EN and CMP_CLK (held low without VDD12), the ICP pins, CMP_OUT; the static SLP pins drive the slope switches directly |
 | top | spice/bosun_top.sp | all of the above |
 | trim logic | rtl/trim_sar.sv | successive approximation of the intercept code |
+| model | model/bosun_model.sv | real-number model of the whole macro, parameters from the model bench's block benches |
+| logic testbench | tb/trim_sar_tb.sv, tb/trim_sar_reset_tb.sv | trim_sar's search around the model, and its reset test on the RTL and on gates |
+| flow | flow/ | trim_sar through the stock OpenROAD flow, slow and fast corners with a 5 % derate |
+
+The datasheet, doc/datasheet.md, gives the electrical characteristics at tt, slow and fast with the run behind each
+figure, the transfer curve and conformance over temperature, and the trim procedure.
 
 ## Ports
 

@@ -425,3 +425,50 @@ gain 4.0 % high at tt (replica bench on a patched copy of the tree).
 At tt the replica bench printed chain_cell_drift_db = 0, since its 27 C reference run is the corner run itself; no
 row read it, but it was a figure that could not fail. The bench now prints the drift only where a second run at
 27 C was made (slow and fast).
+
+## Shorter enable runs
+
+To cut the enable bench's CPU time (7055 of the 18057 CPU-s of the CI run of commit a77dd79), its carrier run was
+made to pause every 50 ns from 0.7 us and stop once VOUT had stayed within 2 mV over 300 ns. At tt and -10 dBm the
+trapezoidal run stopped with "timestep too small" at the first resume, 700 ns, on the comparator's bias node; the
+gear ramp loop pauses and resumes without trouble at 1 ns steps. A plain shorter run does not serve either, since
+VOUT still creeps by 0.9 to 1.4 mV over the last 250 ns of the 1.2 us runs, against the 2 mV flatness that a run
+must show. The enable run stays at 1.2 us until that creep is found.
+
+## Model parameters from a sine-driven detector
+
+A detector bench driven by a sine at 2.4 GHz gave I_D 51.6 uA with a 123 mV knee, which put a saturated detector at
+45 uA against the 36 uA it carries in the chain: at 2.4 GHz a detector's current depends on the waveform, and a
+sine is not what the stages deliver. A law fitted against one stage's waveforms then read up to 73 mV high, since
+the model's stages have no bandwidth and its wave gets squarer with every stage. The model bench now reads every
+detector's collector currents and each stage's output inside the chain's own transient at twelve levels, and fits
+the detector laws against the model's own multi-stage waves. Agreement with the whole circuit is 4.0 mV at tt.
+
+## Model bench read windows
+
+Stepping the carrier level exactly at the end of a read window made the input network's gain read 0.630 instead of
+0.469 in the model bench. Its level steps now come 1 ns into the next level. The whole-circuit benches step on the
+window's end too, which behind the output pole moves a reading by an estimated 0.2 mV.
+
+## Icarus and SystemVerilog
+
+Icarus 13 does not pass a string parameter from a parent on to a child ("Unable to bind variable"), so the model's
+sweep testbench gets the parameter file as a macro and the logic testbench puts the file in its run folder under
+the model's default name. `table` and `before` are keywords and were renamed, a ternary between two string literals
+pads the shorter with spaces, and a function's own name used as a variable inside an index made vvp stop with an
+unresolved functor; each was rewritten.
+
+## First planted model fault
+
+The first model fault tried, the two AC-ground capacitors of the input at a tenth of their side, made D0 respond
+mostly to common mode, down to -60 uA at +5 dBm. No tanh^2 law fits that, so the model bench stopped with an error
+instead of giving a figure, which is no catch. The fault is now the input coupling capacitor typed 5.2 um square
+instead of 52 um, which drops range_db from 57 to 4 dB.
+
+## Flow steps that pass with violations
+
+The stock flow's make exits 0 with routing violations still open (a trial stopped after one router iteration left
+30), so flow/flow.py counts the detailed router's violations from its report and log. Its first timing step used
+`report_worst_slack -corner`, which this OpenROAD rejects (STA-0562); slacks are read with `sta::worst_slack
+-scene`. At 55 % utilization the stock power grid's TopMetal2 straps did not fit the core (PDN-0185), so the flow
+runs at 40 %.

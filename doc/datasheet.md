@@ -1,0 +1,160 @@
+# BOSUN-DETECT RF power detector
+
+BOSUN-DETECT is a hard-macro RF power detector on IHP SG13G2 for the transmit power loop of a 2.4 GHz radio. It turns
+a carrier of -55 to 0 dBm at RFIN into a DC voltage of 20 mV/dB, with its intercept at -80 dBm after production trim
+(0.5 V at -55 dBm, 1.0 V at -30 dBm, 1.6 V at 0 dBm). It runs from a 2.7 to 3.6 V analog supply and takes its enable,
+trim codes and comparator strobe from 1.2 V logic.
+
+The detector is a successive-detection logarithmic amplifier. Five limiting A/0 cells of 10 dB each form the chain,
+and seven full-wave detectors (one on a -10 dB tap of the input, one on the input itself and one after each cell)
+add their currents. Each detector follows I_D tanh^2(v/4V_T), so the sum grows by about the same current for every
+10 dB of input, and a transimpedance amplifier turns that sum into 20 mV/dB. The stage gain sets the spacing of the
+detector taps and with it the slope, so it is fixed by a replica loop: a scaled copy of the A/0 cell takes the inner
+tap of an rppd divider as its input, and an error amplifier drives the tail bias line BIASN until the copy's output
+equals the outer tap. The copy then has the divider's ratio of 3.1623 (10 dB), and every cell of the chain runs on
+the same BIASN. What is left of the slope error is trimmed by a 6-bit slope code (SLP) that switches segments of the
+feedback resistor, and the intercept by a 6-bit intercept code (ICP) found on the tester by a successive
+approximation through the on-chip comparator.
+
+## Block diagram
+
+```
+ RFIN -> Cin -+- 50 ohm to AC ground (10 pF) --- reference base of cell 1
+              |   +-------+      +-------+            +-------+
+              +-->| A/0 1 |-Cc-->| A/0 2 |-Cc-> ... ->| A/0 5 |-Cc-> dummy stage
+   C divider      +-------+      +-------+            +-------+
+   (-10 dB)     |          |                                    |
+      Dtop     D0          D1         ...        D4             D5   full-wave detectors
+        +-------+----------+------ (I1 + I2) and I3 on two fold nodes, I3 mirrored and subtracted
+                                          |
+                        output amplifier: R_F with slope ladder (SLP), intercept ladder (ICP) -> VOUT
+ replica:  PTAT current -> divider -> copy cell -> error amplifier -> BIASN (tails of all five cells)
+ trim:     comparator (VOUT against CMP_REF on CMP_CLK) -> CMP_OUT -> trim_sar -> ICP
+```
+
+The blocks are described in the README (one SPICE subcircuit a file under spice/). The copy cell, one A/0 cell and
+the divider are drawn; every other block is a schematic with estimated wire loads.
+
+## Ports
+
+| port | direction | level | function |
+|---|---|---|---|
+| VCC, GND | supply | 2.7 to 3.6 V | analog supply |
+| VDD12 | supply | 1.08 to 1.32 V | logic supply of the level shifters |
+| RFIN | in | -55 to 0 dBm from 50 ohm | AC coupled on chip and terminated in 50 ohm |
+| VOUT | out | 0.2 to 1.9 V | log output into 10 kohm in parallel with 10 pF |
+| EN | in | 1.2 V logic | enable; the part stays off while VDD12 is absent |
+| SLP[5:0] | in | 1.2 V logic | slope code, 0.75 to 1.25 of the nominal R_F in steps of 0.79 %, 32 is nominal |
+| ICP[5:0] | in | 1.2 V logic | intercept code, about 0.3 dB a step, a higher code lowers VOUT, 32 is nominal |
+| CMP_REF | in | 0.2 to 1.9 V | comparator reference from the tester |
+| CMP_CLK | in | 1.2 V logic | comparator strobe, decision on the rising edge |
+| CMP_OUT | out | 1.2 V logic | high when VOUT is above CMP_REF |
+
+## Electrical characteristics
+
+Unless a row says otherwise, the figures come from the sign-off run of .ci/run on a clean clone of commit a77dd79
+(SIGNOFF OPEN), simulated in ngspice on the kit's corner models: tt (3.3 V, 27 C), slow (ss with wcs passives and
+HBT, 2.7 V, -40 C) and fast (ff with bcs, 3.6 V, 85 C). The copy cell, the A/0 cells and the divider are simulated
+from their capacitance-only extraction and the other blocks from their schematics, so the source is given as
+"extracted cells". The trim codes are found at 27 C and 3.3 V on each corner's process and held at the corner.
+
+| parameter | conditions | tt | slow | fast | limit | source |
+|---|---|---|---|---|---|---|
+| slope after trim | -40 to -20 dBm, 2.4 GHz | 20.00 mV/dB | 19.66 mV/dB | 20.11 mV/dB | 19.2 to 20.8 | trim bench, extracted cells |
+| intercept error after trim | against -80 dBm | -0.15 dB | -0.47 dB | +0.35 dB | +-1.5 dB | trim bench, extracted cells |
+| intercept error before trim | codes 32, 27 C, 3.3 V | -0.59 dB | +1.27 dB | -2.21 dB | reported | trim bench, extracted cells |
+| trim codes found | SLP / ICP | 33 / 32 | 29 / 31 | 37 / 33 | | trim bench, extracted cells |
+| VOUT at -30 dBm | codes 32, untrimmed | 1.003 V | 0.987 V | 1.004 V | | chain bench, extracted cells |
+| worst 10 dB step | -50 to -10 dBm, against 200 mV, untrimmed | 3.8 % | 3.9 % | 6.0 % | 20 % at tt, 40 % | chain bench, extracted cells |
+| VOUT with no input | codes 32 | 0.381 V | 0.336 V | 0.416 V | | chain bench, extracted cells |
+| log conformance range | within 1 dB | MODEL_RANGE | | | 40 dB | model bench, model |
+| model against transistors | -50 to -10 dBm, codes 32 | MODEL_AGREE | | | 10 mV | model bench, model and extracted cells |
+| input noise floor | .noise estimate, 10 MHz to 20 GHz over the chain gain | -63.5 dBm | -63.7 dBm | -63.4 dBm | reported | noise bench, extracted cells |
+| supply current | VCC, 0 dBm (no input: 7.89 mA) | 7.94 mA | | | 12 mA | idd bench, extracted cells |
+| supply current, off | VDD12 absent, EN driven | 0.04 uA | 0.02 uA | 0.16 uA | 10 uA (own row) | startup bench, extracted cells |
+| enable time | EN to VOUT within 1 dB, -50 / -10 dBm | 467 / 474 ns | 590 / 601 ns | 444 / 465 ns | 2000 ns | enable bench, extracted cells |
+| start-up time | VCC ramp in 1 us to bias within 5 % | 1041 ns | 1162 ns | 1018 ns | 2000 ns | startup bench, extracted cells |
+| largest npn13G2 VCE | -60 to 0 dBm / start-up / VCC ramp | 1.18 / 1.33 / 1.35 V | 1.23 / 1.44 / 1.42 V | 1.12 / 1.19 / 1.23 V | 1.5 V | chain, enable, startup benches |
+| copy cell's own gain error | input reversed at the held bias | +0.06 % | +0.05 % | -0.00 % | +-3 % | replica bench, extracted cells |
+| same, 30 mismatch samples | seeded | -1.28 to +0.78 % | -1.19 to +0.83 % | -1.52 to +0.80 % | +-3 % | replica bench, extracted cells |
+| A/0 cell gain | 2.4 GHz, on the loop's bias | 10.00 dB | | | 9.5 to 10.5 dB | a0cell bench, extracted cells |
+| replica loop phase margin | | 77.4 deg | 77.0 deg | 77.5 deg | 50 deg | ealoop bench, schematic |
+| output amplifier phase margin | SLP 0 and 63, 10 kohm and 10 pF | 62.2 deg | 67.5 deg | 55.4 deg | 50 deg | outloop bench, schematic |
+
+Rows with no figure at slow or fast are judged at typical only. Every limit above is the specification's, except
+the two marked as own rows. The conformance and agreement rows come from the model bench of this release's CI run
+(RUN_MODEL).
+
+TRANSFER
+
+## Trim procedure
+
+The codes are found once on the tester at 27 C and 3.3 V and then held over supply and temperature. Each reading
+waits 70 ns after a level or code change and averages VOUT over the next 30 ns.
+
+| step | input | codes | action | time |
+|---|---|---|---|---|
+| 1 | -40 dBm, then -20 dBm | SLP = ICP = 32 | read VOUT at both levels | 100 ns a reading |
+| 2 | none | | SLP = 32 + round((20 mV/dB / s - 1) / 0.0079), where s is the slope of step 1 in mV/dB | |
+| 3 | -30 dBm, CMP_REF = 0.9971 V | SLP from step 2 | pulse start of trim_sar, which sets ICP bit by bit | 6 bits at 20 MHz, 3 cycles a bit: 0.9 us |
+
+CMP_REF sits half an intercept step (2.9 mV) below 1.000 V, so the search rounds to the nearest code instead of
+truncating. For example, the trim bench at typical (CI run of commit a77dd79, schematic) read 19.83 mV/dB in step 1,
+set SLP = 33, and the search ended on ICP = 32 with VOUT at 1.0035 V; after trim the slope was 20.00 mV/dB and the
+intercept 0.15 dB below -80 dBm.
+
+## Trim logic
+
+trim_sar (rtl/trim_sar.sv) runs on VDD12 and searches the intercept code by successive approximation. A rising
+edge of start sets ICP to 100000, and each bit from the MSB is then held for SETTLE_CYCLES clock cycles while VOUT
+settles, strobed through CMP_CLK for one cycle, and kept while CMP_OUT is high (VOUT still above CMP_REF, since a
+higher code lowers VOUT). After the sixth bit done is asserted and ICP holds the result until the next start or
+reset. Before the first search ICP holds the nominal code 32.
+
+| port | direction | function |
+|---|---|---|
+| clk | in | search clock, up to 50 MHz (20 MHz with SETTLE_CYCLES = 2 on the tester) |
+| rst_n | in | synchronous reset, active low |
+| start | in | a rising edge starts a search |
+| cmp | in | CMP_OUT of the macro |
+| icp[5:0] | out | intercept code to the ICP pins |
+| cmp_clk | out | comparator strobe to CMP_CLK |
+| done | out | high once a search has ended |
+
+The logic bench (tb/trim_sar_tb.sv, around the real-number model with the tt parameters) runs 25 searches at
+20 MHz, with two and with four settling cycles: intercept errors up to 9 dB either way, comparator offsets up to two
+steps, codes that clip at 0 and 63, a second start, and resets in the middle of a search. Each search must end
+within one step of the code that puts the model's VOUT nearest the target, and every strobe must come at least
+the settling cycles after a code change. The reset test drives start and cmp with random levels, X and Z and
+counts every output bit that is unknown after reset, on the RTL and on the Yosys netlist in the kit's standard
+cells. Both benches printed no failure (RUN_LOGIC).
+
+The stock OpenROAD flow takes trim_sar to a routed block of 144 standard cells (1896 um^2 of cells on a die of
+99 x 99 um, most of it the power ring's margin) with a 20 ns clock, 5 % derate on both corners, and the slow and
+fast standard-cell corners: RUN_FLOW. The block has no metal fill, which is left to the chip level, so KLayout's
+density rules are not met on the block alone.
+
+At tt the model's ICP step is 5.67 mV, 0.28 dB at 20 mV/dB, so the intercept code covers about +9.1 and -8.8 dB
+around its nominal code.
+
+## Layout
+
+The copy cell, one matched A/0 cell and the divider are drawn by layout/core.py from the kit's PCells and pass the
+kit's DRC and LVS in signoff (CI run of commit a77dd79). The copy cell holds its 128 pair devices in a 16 by 8
+common-centroid array without dummy devices, the A/0 cell is mirror-symmetric, and the divider interleaves its
+inner and outer segments on a common centroid with a dummy unit at each end. The rest of the core is not drawn yet.
+
+| copy cell, 129.8 x 101.6 um | A/0 cell, 43.7 x 28.8 um |
+|---|---|
+| ![copy cell](layout_copy_cell.png) | ![A/0 cell](layout_a0_cell.png) |
+
+![divider, 318.5 x 19.7 um](layout_divider.png)
+
+## Open items
+
+Every figure that the specification binds and that is not met yet is listed in signoff/pending, which CI prints.
+At this release these include the rows of the drawn cells that signoff judges only on a bench whose blocks are all
+drawn (their stand-in items on the extracted cells are met, but for one A/0 cell sample 0.0003 dB under 9.5 dB),
+the slope's 1.5 % stretch row at the slow corner (19.66 mV/dB), the error amplifier's output cascode at ff, 85 C
+and 2.7 V, and the start-up VCE of 1.56 V at ss, -40 C and 3.6 V (both crossings outside the three sign-off
+corners, doc/crossings.md).
