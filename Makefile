@@ -91,3 +91,9 @@ records: build
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# the logic testbench's model parameters, copied from a model bench run at tt
+.PHONY: model-params
+model-params: build
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+	cp build/signoff/bosun.sim.model/spec/model/tt/model_params.txt tests/cases/model/params_tt.txt

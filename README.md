@@ -45,6 +45,7 @@ with the stock OpenROAD flow in `$FLOW_HOME`, KLayout's Python module in `$PYTHO
 | `make flow` | trim_sar through the stock OpenROAD flow (also a bench of `make check`) |
 | `make records` | the model's transfer curve, conformance and frequency records at tt, slow and fast into doc/records, kept outside CI |
 | `make plots` | the datasheet's plots from doc/records (needs matplotlib) |
+| `make model-params` | runs the model bench at tt and copies its parameter file to tests/cases/model/params_tt.txt for the logic testbench |
 
 `.ci/run` checks the tools and calls `make check`.
 
@@ -118,6 +119,31 @@ uses the three extractions. The pictures are written by `$PYTHON_EXE layout/core
 
 ![divider, 318.5 x 19.7 um](doc/layout_divider.png)
 
+## Model, trim logic and flow
+
+model/bosun_model.sv is a real-number model of the macro in SystemVerilog. It follows the carrier as 64 samples over
+a quarter cycle (the chain is odd and every detector even, so a quarter cycle holds the whole average) through the
+input network, five tanh stages and seven tanh^2 detectors, and turns the summing-node current into VOUT with R_F of
+the slope code, the ladder current of the intercept code, V_REF, the temperature term and a first-order output pole.
+A seeded Gaussian term at the input stands for the noise, sized from a .noise run. The model bench
+(benches/model.py) measures every parameter at its corner through block benches: the output amplifier with the real
+bias block at all 128 codes, and the chain on its own with the summing node held, where each stage's output and each
+detector's collector currents are read inside the chain's transient at twelve levels. It then runs the model from
+-70 to +5 dBm and compares it with its own run of the whole circuit at -50 to -10 dBm. No parameter is fitted to the
+whole circuit's readings.
+
+tb/trim_sar_tb.sv runs trim_sar on the model with a behavioural comparator and checks every search against the code
+that the model itself puts nearest the target, and tb/trim_sar_reset_tb.sv is the reset test, on the RTL and on a
+Yosys netlist in the kit's standard cells. flow/flow.py takes trim_sar through the stock OpenROAD flow with the slow
+and fast corners and a 5 % derate, and reads slack and routing violations from its own timing step on the final
+database.
+
+Four faults are planted by signoff in a copy of the project, each a patch in tests/faults whose first lines say it
+is a deliberate test bug: a fold-source resistor of the error amplifier typed short (caught by copy_gain), the A/0
+pair's second device mirrored the wrong way in the layout script (caught by LVS in signoff/a0_cell.toml), the input
+coupling capacitor typed at a tenth of its side (the model's range_db falls from 57 to 4 dB, caught by
+conformance), and trim_sar reloading its settling counter one cycle short (caught by logic_bench).
+
 ## Results
 
 The figures below come from the run of .ci/run on a clean clone of commit a77dd79, which ended in SIGNOFF OPEN for
@@ -146,6 +172,14 @@ binds are marked with their limit, and signoff/pending gives the reason for ever
 | off_without_logic_supply (own) | startup.idd_off_ua | 10 uA | 0.04 | 0.02 | 0.16 |
 | vce_ramp_off (own) | enable.vce_ramp_off_v | 1.5 V | 1.08 | 1.09 | 0.98 |
 | noise_floor | noise.floor_dbm, a .noise estimate | reported | -63.5 | -63.7 | -63.4 |
+| conformance | model.range_db, on the model | 40 dB | 57 | | |
+| model_agreement | model.agree_mv, -50 to -10 dBm | 10 mV | 4.0 | | |
+| logic_bench, logic_reset | logic.failures, logic.x_after_reset | 0 | 0, 0 | | |
+| flow_setup, flow_hold | flow.setup_slack_ns, flow.hold_slack_ns, worst of slow and fast | 0 ns | 14.70, 0.138 | | |
+| flow_drc | flow.drc_violations | 0 | 0 | | |
+
+The last five rows were added after that CI run and come from `signoff sim` of the model, logic and flow benches on
+commit 66273c8, whose circuit is the same. The datasheet, doc/datasheet.md, gathers these figures with their runs.
 
 The drawn cells' own configurations (same CI run) pass DRC and LVS. Their rows are measured only on a bench whose
 blocks are all drawn, so the items on the extracted cell with the rest of the loop as schematic stand in: the copy

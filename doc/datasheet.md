@@ -67,8 +67,8 @@ from their capacitance-only extraction and the other blocks from their schematic
 | VOUT at -30 dBm | codes 32, untrimmed | 1.003 V | 0.987 V | 1.004 V | | chain bench, extracted cells |
 | worst 10 dB step | -50 to -10 dBm, against 200 mV, untrimmed | 3.8 % | 3.9 % | 6.0 % | 20 % at tt, 40 % | chain bench, extracted cells |
 | VOUT with no input | codes 32 | 0.381 V | 0.336 V | 0.416 V | | chain bench, extracted cells |
-| log conformance range | within 1 dB | MODEL_RANGE | | | 40 dB | model bench, model |
-| model against transistors | -50 to -10 dBm, codes 32 | MODEL_AGREE | | | 10 mV | model bench, model and extracted cells |
+| log conformance range | within 1 dB, codes 32 | 57 dB | | | 40 dB | model bench, model |
+| model against transistors | -50 to -10 dBm, codes 32 | 4.0 mV | | | 10 mV | model bench, model and extracted cells |
 | input noise floor | .noise estimate, 10 MHz to 20 GHz over the chain gain | -63.5 dBm | -63.7 dBm | -63.4 dBm | reported | noise bench, extracted cells |
 | supply current | VCC, 0 dBm (no input: 7.89 mA) | 7.94 mA | | | 12 mA | idd bench, extracted cells |
 | supply current, off | VDD12 absent, EN driven | 0.04 uA | 0.02 uA | 0.16 uA | 10 uA (own row) | startup bench, extracted cells |
@@ -82,10 +82,45 @@ from their capacitance-only extraction and the other blocks from their schematic
 | output amplifier phase margin | SLP 0 and 63, 10 kohm and 10 pF | 62.2 deg | 67.5 deg | 55.4 deg | 50 deg | outloop bench, schematic |
 
 Rows with no figure at slow or fast are judged at typical only. Every limit above is the specification's, except
-the two marked as own rows. The conformance and agreement rows come from the model bench of this release's CI run
-(RUN_MODEL).
+the two marked as own rows. The conformance and agreement rows come from the model bench
+(`signoff sim signoff/bosun.toml model --corner tt` on commit 66273c8, extracted cells).
 
-TRANSFER
+## Transfer curve and conformance
+
+The curves below come from the real-number model with each corner's block parameters (`make records`, benches in
+benches/blocks.toml, where the drawn cells are simulated as schematics), with both codes at 32 and no trim. The dots
+are the whole circuit's readings from the chain bench of the CI run of commit a77dd79 (extracted cells). At each
+corner the model stays within 1 dB of the line through its own -40 and -20 dBm readings from -53 to +5 dBm at tt,
+-54 to +2 dBm at slow and -52 to +5 dBm at fast. Below -55 dBm the output flattens toward its no-input value, which
+the five cells and the noise floor set.
+
+![transfer curve](transfer.png)
+
+![conformance error](conformance.png)
+
+Over frequency the slope at codes 32 rises from about 18.5 mV/dB at 0.5 GHz to 19.9 to 20.7 mV/dB at 3 GHz, since
+the stage gain falls with frequency and each detector then covers fewer decibels. The range within 1 dB stays
+between 53 and 60 dB from 0.5 to 3 GHz (model, same records). The trim at 2.4 GHz sets the slope for that
+frequency only.
+
+![slope against frequency](frequency.png)
+
+The model bench of signoff/bosun.toml measures the block parameters at tt and compares the model with its own run of
+the whole circuit at codes 32 (`signoff sim signoff/bosun.toml model --corner tt` on commit 66273c8, extracted cells):
+
+| input | model | whole circuit | difference |
+|---|---|---|---|
+| -50 dBm | 0.6146 V | 0.6106 V | +4.0 mV |
+| -40 dBm | 0.8043 V | 0.8049 V | -0.6 mV |
+| -30 dBm | 1.0040 V | 1.0033 V | +0.8 mV |
+| -20 dBm | 1.2042 V | 1.2014 V | +2.8 mV |
+| -10 dBm | 1.3933 V | 1.3938 V | -0.5 mV |
+| 0 dBm | 1.5924 V | 1.5814 V | +11.0 mV |
+
+The model is read here without its noise term, since the circuit's transient is noiseless. At 0 dBm D0 and Dtop
+see the unlimited input and leave the tanh^2 law that the model gives them, so the model reads 11 mV high there;
+the five levels that the specification compares stay within 4.0 mV. With the noise term the model's range within
+1 dB is 57 dB at tt (-52 to +5 dBm).
 
 ## Trim procedure
 
@@ -99,7 +134,7 @@ waits 70 ns after a level or code change and averages VOUT over the next 30 ns.
 | 3 | -30 dBm, CMP_REF = 0.9971 V | SLP from step 2 | pulse start of trim_sar, which sets ICP bit by bit | 6 bits at 20 MHz, 3 cycles a bit: 0.9 us |
 
 CMP_REF sits half an intercept step (2.9 mV) below 1.000 V, so the search rounds to the nearest code instead of
-truncating. For example, the trim bench at typical (CI run of commit a77dd79, schematic) read 19.83 mV/dB in step 1,
+truncating. For example, the trim bench at typical (CI run of commit a77dd79, extracted cells) read 19.83 mV/dB in step 1,
 set SLP = 33, and the search ended on ICP = 32 with VOUT at 1.0035 V; after trim the slope was 20.00 mV/dB and the
 intercept 0.15 dB below -80 dBm.
 
@@ -127,11 +162,13 @@ steps, codes that clip at 0 and 63, a second start, and resets in the middle of 
 within one step of the code that puts the model's VOUT nearest the target, and every strobe must come at least
 the settling cycles after a code change. The reset test drives start and cmp with random levels, X and Z and
 counts every output bit that is unknown after reset, on the RTL and on the Yosys netlist in the kit's standard
-cells. Both benches printed no failure (RUN_LOGIC).
+cells. Both printed no failure (failures = 0, x_after_reset = 0; `signoff sim signoff/bosun.toml logic` on commit
+66273c8).
 
 The stock OpenROAD flow takes trim_sar to a routed block of 144 standard cells (1896 um^2 of cells on a die of
 99 x 99 um, most of it the power ring's margin) with a 20 ns clock, 5 % derate on both corners, and the slow and
-fast standard-cell corners: RUN_FLOW. The block has no metal fill, which is left to the chip level, so KLayout's
+fast standard-cell corners. Its worst setup slack is 14.70 ns (slow corner) and its worst hold slack 0.138 ns
+(fast corner), with no routing violation (`signoff sim signoff/bosun.toml flow` on commit 66273c8). The block has no metal fill, which is left to the chip level, so KLayout's
 density rules are not met on the block alone.
 
 At tt the model's ICP step is 5.67 mV, 0.28 dB at 20 mV/dB, so the intercept code covers about +9.1 and -8.8 dB
