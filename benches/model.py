@@ -10,6 +10,7 @@ import os
 import pathlib
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import model_decks as decks
 import model_fit as fit
@@ -253,7 +254,15 @@ def body():
     wc.spice_init(workdir)
     head = wc.header(head_path)
 
-    params = block_parameters(head, netlist, workdir, [CARRIER_HZ])[CARRIER_HZ]
+    # The whole circuit's readings run beside the block benches, since they take longer than all the rest and this
+    # bench is also rerun on its own for a planted fault. Each ngspice run keeps one thread.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        whole_circuit = pool.submit(transistor_readings, head, netlist, workdir)
+        try:
+            params = block_parameters(head, netlist, workdir, [CARRIER_HZ])[CARRIER_HZ]
+        finally:
+            transistors = whole_circuit.result()
+
     params_path = workdir / "model_params.txt"
     write_parameter_file(params_path, params, "python3 benches/model.py", workdir)
     print_parameters(params)
@@ -272,7 +281,6 @@ def body():
     write_parameter_file(quiet_path, dict(params, noise_v=0.0), "python3 benches/model.py, input noise off", workdir)
     levels = AGREE_LEVELS + [TOP_LEVEL]
     quiet = run_model(quiet_path, workdir, CARRIER_HZ, sorted(levels), "model_quiet")
-    transistors = transistor_readings(head, netlist, workdir)
     for level in levels:
         print(f"at {level} dBm: model {quiet[level]:.4f} V without noise ({model[level]:.4f} V with it), "
               f"transistors {transistors[level]:.4f} V, difference {(quiet[level] - transistors[level]) * 1e3:+.2f} mV")

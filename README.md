@@ -146,8 +146,8 @@ conformance), and trim_sar reloading its settling counter one cycle short (caugh
 
 ## Results
 
-The figures below come from the run of .ci/run on a clean clone of commit a77dd79, which ended in SIGNOFF OPEN for
-every configuration, with the kit's corner models: tt (3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.7 V, -40
+The figures below come from the run of .ci/run on a clean clone of commit 8ae4b8b, which ended in SIGNOFF PASS for
+signoff/bosun.toml and SIGNOFF OPEN for the three drawn cells' configurations, with the kit's corner models: tt (3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.7 V, -40
 C) and fast (ff with bcs, 3.6 V, 85 C). The copy cell, the A/0 cells and the divider are simulated from their
 capacitance-only extraction (drawn by layout/core.py), every other block from its schematic. Rows the specification
 binds are marked with their limit, and signoff/pending gives the reason for every row that is missed.
@@ -178,8 +178,8 @@ binds are marked with their limit, and signoff/pending gives the reason for ever
 | flow_setup, flow_hold | flow.setup_slack_ns, flow.hold_slack_ns, worst of slow and fast | 0 ns | 14.70, 0.138 | | |
 | flow_drc | flow.drc_violations | 0 | 0 | | |
 
-The last five rows were added after that CI run and come from `signoff sim` of the model, logic and flow benches on
-commit 66273c8, whose circuit is the same. The datasheet, doc/datasheet.md, gathers these figures with their runs.
+Every circuit figure is the same as in the CI run of commit a77dd79, the circuit being unchanged since. The
+datasheet, doc/datasheet.md, gathers these figures with their runs.
 
 The drawn cells' own configurations (same CI run) pass DRC and LVS. Their rows are measured only on a bench whose
 blocks are all drawn, so the items on the extracted cell with the rest of the loop as schematic stand in: the copy

@@ -52,8 +52,8 @@ the divider are drawn; every other block is a schematic with estimated wire load
 
 ## Electrical characteristics
 
-Unless a row says otherwise, the figures come from the sign-off run of .ci/run on a clean clone of commit a77dd79
-(SIGNOFF OPEN), simulated in ngspice on the kit's corner models: tt (3.3 V, 27 C), slow (ss with wcs passives and
+The figures come from the sign-off run of .ci/run on a clean clone of commit 8ae4b8b (SIGNOFF PASS for the whole
+circuit's configuration), simulated in ngspice on the kit's corner models: tt (3.3 V, 27 C), slow (ss with wcs passives and
 HBT, 2.7 V, -40 C) and fast (ff with bcs, 3.6 V, 85 C). The copy cell, the A/0 cells and the divider are simulated
 from their capacitance-only extraction and the other blocks from their schematics, so the source is given as
 "extracted cells". The trim codes are found at 27 C and 3.3 V on each corner's process and held at the corner.
@@ -82,14 +82,13 @@ from their capacitance-only extraction and the other blocks from their schematic
 | output amplifier phase margin | SLP 0 and 63, 10 kohm and 10 pF | 62.2 deg | 67.5 deg | 55.4 deg | 50 deg | outloop bench, schematic |
 
 Rows with no figure at slow or fast are judged at typical only. Every limit above is the specification's, except
-the two marked as own rows. The conformance and agreement rows come from the model bench
-(`signoff sim signoff/bosun.toml model --corner tt` on commit 66273c8, extracted cells).
+the two marked as own rows. The conformance and agreement rows come from the model bench, which runs at tt.
 
 ## Transfer curve and conformance
 
 The curves below come from the real-number model with each corner's block parameters (`make records`, benches in
 benches/blocks.toml, where the drawn cells are simulated as schematics), with both codes at 32 and no trim. The dots
-are the whole circuit's readings from the chain bench of the CI run of commit a77dd79 (extracted cells). At each
+are the whole circuit's readings from the chain bench of the CI run of commit 8ae4b8b (extracted cells). At each
 corner the model stays within 1 dB of the line through its own -40 and -20 dBm readings from -53 to +5 dBm at tt,
 -54 to +2 dBm at slow and -52 to +5 dBm at fast. Below -55 dBm the output flattens toward its no-input value, which
 the five cells and the noise floor set.
@@ -106,7 +105,7 @@ frequency only.
 ![slope against frequency](frequency.png)
 
 The model bench of signoff/bosun.toml measures the block parameters at tt and compares the model with its own run of
-the whole circuit at codes 32 (`signoff sim signoff/bosun.toml model --corner tt` on commit 66273c8, extracted cells):
+the whole circuit at codes 32 (CI run of commit 8ae4b8b, extracted cells):
 
 | input | model | whole circuit | difference |
 |---|---|---|---|
@@ -134,7 +133,7 @@ waits 70 ns after a level or code change and averages VOUT over the next 30 ns.
 | 3 | -30 dBm, CMP_REF = 0.9971 V | SLP from step 2 | pulse start of trim_sar, which sets ICP bit by bit | 6 bits at 20 MHz, 3 cycles a bit: 0.9 us |
 
 CMP_REF sits half an intercept step (2.9 mV) below 1.000 V, so the search rounds to the nearest code instead of
-truncating. For example, the trim bench at typical (CI run of commit a77dd79, extracted cells) read 19.83 mV/dB in step 1,
+truncating. For example, the trim bench at typical (CI run of commit 8ae4b8b, extracted cells) read 19.83 mV/dB in step 1,
 set SLP = 33, and the search ended on ICP = 32 with VOUT at 1.0035 V; after trim the slope was 20.00 mV/dB and the
 intercept 0.15 dB below -80 dBm.
 
@@ -162,13 +161,12 @@ steps, codes that clip at 0 and 63, a second start, and resets in the middle of 
 within one step of the code that puts the model's VOUT nearest the target, and every strobe must come at least
 the settling cycles after a code change. The reset test drives start and cmp with random levels, X and Z and
 counts every output bit that is unknown after reset, on the RTL and on the Yosys netlist in the kit's standard
-cells. Both printed no failure (failures = 0, x_after_reset = 0; `signoff sim signoff/bosun.toml logic` on commit
-66273c8).
+cells. Both printed no failure (failures = 0, x_after_reset = 0, CI run of commit 8ae4b8b).
 
 The stock OpenROAD flow takes trim_sar to a routed block of 144 standard cells (1896 um^2 of cells on a die of
 99 x 99 um, most of it the power ring's margin) with a 20 ns clock, 5 % derate on both corners, and the slow and
 fast standard-cell corners. Its worst setup slack is 14.70 ns (slow corner) and its worst hold slack 0.138 ns
-(fast corner), with no routing violation (`signoff sim signoff/bosun.toml flow` on commit 66273c8). The block has no metal fill, which is left to the chip level, so KLayout's
+(fast corner), with no routing violation (CI run of commit 8ae4b8b). The block has no metal fill, which is left to the chip level, so KLayout's
 density rules are not met on the block alone.
 
 At tt the model's ICP step is 5.67 mV, 0.28 dB at 20 mV/dB, so the intercept code covers about +9.1 and -8.8 dB
@@ -177,7 +175,7 @@ around its nominal code.
 ## Layout
 
 The copy cell, one matched A/0 cell and the divider are drawn by layout/core.py from the kit's PCells and pass the
-kit's DRC and LVS in signoff (CI run of commit a77dd79). The copy cell holds its 128 pair devices in a 16 by 8
+kit's DRC and LVS in signoff (CI run of commit 8ae4b8b). The copy cell holds its 128 pair devices in a 16 by 8
 common-centroid array without dummy devices, the A/0 cell is mirror-symmetric, and the divider interleaves its
 inner and outer segments on a common centroid with a dummy unit at each end. The rest of the core is not drawn yet.
 

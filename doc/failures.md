@@ -472,3 +472,12 @@ The stock flow's make exits 0 with routing violations still open (a trial stoppe
 `report_worst_slack -corner`, which this OpenROAD rejects (STA-0562); slacks are read with `sta::worst_slack
 -scene`. At 55 % utilization the stock power grid's TopMetal2 straps did not fit the core (PDN-0185), so the flow
 runs at 40 %.
+
+## CI over its 60 minutes
+
+The CI run of commit 8ae4b8b was green but took 3950 s on the clock (20417 CPU-s, 5.7 CPU-hours), over the 60
+minutes of the simulation budget. signoff starts runs in the order of the locked rows, so the three trim runs, each
+about 35 minutes long and the longest chain of runs, waited 10 to 13 minutes behind the chain and enable runs, and
+the planted model fault then reran the model bench alone for most of the 618 s of the fault phase. The model bench
+now runs the whole circuit's readings beside its block benches, and `make signoff` runs signoff/bosun.toml with
+twelve jobs so that the trim runs start at once.
