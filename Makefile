@@ -30,9 +30,6 @@ test:
 	$(PYTHON) -m unittest discover -s tests -v
 
 # the drawn cells' configurations run side by side, three cores each, then the whole circuit's
-# signoff starts runs in the order of the locked rows, which puts the three trim runs, the longest chain of runs,
-# behind the chain and enable runs; twelve jobs on eight cores start them at once.
-BOSUN_JOBS ?= 12
 CELL_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(CONFIGS))
 
 signoff: build
@@ -47,7 +44,7 @@ signoff: build
 	  [ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
 	done; \
 	echo "== signoff run $(CONFIG)"; \
-	$(SIGNOFF) run $(CONFIG) -j $(BOSUN_JOBS) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
 	exit $$status
 
 pending:

@@ -205,9 +205,11 @@ The circuit has 128 npn13G2 in the copy array, 32 in the bias block and about 40
 npn13G2 costs about 13 us at every Newton iteration, so the array has 64 devices a side rather than 128, and no
 dummy devices. A carrier run costs about 0.7 CPU-s an RF nanosecond at typical, 0.95 at slow and 1.5 at fast, where
 gear integration at 10 ps is used (cpu_s of the chain benches in the CI run above). The trim search through d_cosim
-is the longest chain of runs (about 1950 CPU-s a corner). The CI run above took 3140 s on eight cores and
-18057 CPU-seconds (5.0 CPU-hours), inside the simulation budget's 60 minutes and 6 CPU-hours but over the 30
-minutes the specification aims at; .ci/run prints both at its end.
+is the longest chain of runs (about 2000 to 2300 CPU-s a corner). The CI run of commit 8ae4b8b took 3950 s on eight
+cores and 20417 CPU-seconds (5.7 CPU-hours): inside the simulation budget's 6 CPU-hours, but over its 60 minutes
+and the 30 minutes the specification aims at (signoff/pending, doc/failures.md). The trim runs wait about 11 minutes
+for a core behind the chain and enable runs, and the planted model fault reruns the model bench once the rest is
+done. .ci/run prints both times at its end.
 
 ## Simulation method
 

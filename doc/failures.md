@@ -479,5 +479,8 @@ The CI run of commit 8ae4b8b was green but took 3950 s on the clock (20417 CPU-s
 minutes of the simulation budget. signoff starts runs in the order of the locked rows, so the three trim runs, each
 about 35 minutes long and the longest chain of runs, waited 10 to 13 minutes behind the chain and enable runs, and
 the planted model fault then reran the model bench alone for most of the 618 s of the fault phase. The model bench
-now runs the whole circuit's readings beside its block benches, and `make signoff` runs signoff/bosun.toml with
-twelve jobs so that the trim runs start at once.
+now runs the whole circuit's readings beside its block benches, which brought the fault phase to 415 s. Running
+signoff/bosun.toml with twelve jobs on the eight cores, so that the trim runs start at once, did not help: in the CI
+run of commit e2f18ff the trim runs shared the cores with the rest until the queue drained, every run took more CPU
+time for it, and CI took 3821 s and 23223 CPU-s (6.45 CPU-hours, over the budget's 6). `make signoff` is back to
+signoff's own job count.
