@@ -6,10 +6,6 @@ import wholecircuit as wc
 
 ROOT = wc.ROOT
 RAMP_S = 0.3e-6
-SETTLE_FIRST_S = 0.9e-6
-SETTLE_CHECK_S = 100e-9
-SETTLE_LIMIT_S = 3e-6
-SETTLE_WINDOW_S = 200e-9
 SETTLE_TOLERANCE_V = 0.1e-3
 
 # injected summing-node currents of the output amplifier bench
@@ -133,38 +129,8 @@ def initial(state_text, keep):
 
 def settle_loop(state, watched):
     """Hold at 1 ns steps until every watched node moved less than 0.1 mV over 200 ns, then write the state."""
-    checks = []
-    for index, node in enumerate(watched):
-        checks.append(f"""  let w{index} = v({node}) * window + v({node})[length(time) - 1] * (1 - window)
-  let moved{index} = vecmax(w{index}) - vecmin(w{index})
-  if moved{index} > {SETTLE_TOLERANCE_V:.4g}
-    let still = 1
-  end""")
     return f"""save {' '.join(f'v({node})' for node in watched)}
-let check_at = {SETTLE_FIRST_S:.4g}
-stop when time > $&check_at
-tran 1n {SETTLE_LIMIT_S:.4g} 0 1n
-let settled = 0
-let passes = 0
-while passes < 30
-  let now = time[length(time) - 1]
-  let window = (time ge (now - {SETTLE_WINDOW_S:.4g}))
-  let still = 0
-{chr(10).join(checks)}
-  if still < 1
-    let settled = 1
-    break
-  end
-  if now > {SETTLE_LIMIT_S * 0.999:.4g}
-    break
-  end
-  let check_at = now + {SETTLE_CHECK_S:.4g}
-  delete all
-  stop when time > $&check_at
-  resume
-  let passes = passes + 1
-end
-let settled_at = time[length(time) - 1]
+{wc.hold_loop(watched, SETTLE_TOLERANCE_V)}let settled_at = time[length(time) - 1]
 if settled < 1
   echo "Error: the block operating point still moves at $&settled_at s"
   quit 1
@@ -352,19 +318,6 @@ let amplitude = 2 / {stop - start:.6g} * sqrt(qs * qs + qc * qc)
 echo "{name} = $&amplitude\""""
 
 
-def envelope_source(values, level_s, delay_s=STEP_DELAY_S, edge_s=STEP_EDGE_S):
-    """B-source expression of a stepped envelope, smooth steps so it sets no breakpoints.
-
-    Each step comes delay_s into its level, so the window read at the end of the level before sees none of it.
-    """
-    terms = [f"{values[0]:.6g}"]
-    for index in range(1, len(values)):
-        change = values[index] - values[index - 1]
-        if change:
-            terms.append(f"{change:.6g} * (0.5 + 0.5 * tanh((time - {index * level_s + delay_s:.6g}) / {edge_s:.3g}))")
-    return " + ".join(terms)
-
-
 def detector_current(detector):
     """Control expression of a chain detector's (I1 + I2) - I3 from its devices' collector currents."""
     device = f"@q.xchain.x{detector}.xq{{}}.qnpn13g2[ic]"
@@ -378,7 +331,7 @@ def chain_large_deck(head, netlist, op_text, sum_v, biasn_v, frequency):
     level_s, read_s = cycles_window(frequency, CHAIN_LEVEL_S, READ_CYCLES)
     method, step = wc.rf_numerics(head)
     values = [0.0 if level is None else wc.amplitude(level) for level in CHAIN_LEVELS_DBM]
-    envelope = envelope_source(values, level_s)
+    envelope = wc.envelope_steps(values, level_s, STEP_DELAY_S, STEP_EDGE_S)
     reads = [f"let {name} = {detector_current(name)}" for name in DETECTORS]
     for index in range(len(CHAIN_LEVELS_DBM)):
         stop = (index + 1) * level_s

@@ -1,6 +1,7 @@
 """Arithmetic of the model bench: block-bench fits, the parameter file, the model's own equations and its figures."""
 import math
-import re
+
+import trimcalc
 
 STAGES = 5
 CODES = 64
@@ -279,30 +280,9 @@ def read_parameters(path):
 
 # figures
 
-MODEL_READING = re.compile(r"^model at (-?\d+) dBm: (\S+) V\s*$")
-
-
 def model_readings(log_text, levels):
     """VOUT of the model for each level asked for; each must be there once and be a number."""
-    found = {}
-    for line in log_text.splitlines():
-        match = MODEL_READING.match(line.strip())
-        if not match:
-            continue
-        level = int(match.group(1))
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ValueError(f"unreadable model reading: {line.strip()}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"model reading is not a number: {line.strip()}")
-        if level in found:
-            raise ValueError(f"two model readings at {level} dBm")
-        found[level] = value
-    missing = [level for level in levels if level not in found]
-    if missing:
-        raise ValueError(f"no model reading at {missing} dBm")
-    return found
+    return trimcalc.readings(log_text, levels, label="model")
 
 
 def conformance(values, low_dbm=-40, high_dbm=-20):

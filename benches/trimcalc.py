@@ -8,29 +8,28 @@ SLOPE_STEP = 0.0079
 SLOPE_NOMINAL = 32
 CODE_MAX = 63
 
-READING = re.compile(r"^reading at (-?\d+) dBm: (\S+) V\s*$")
-
-
-def readings(log_text, levels):
-    """VOUT in volts for each level the log reports; every level asked for must be there, once."""
+def readings(log_text, levels, label="reading"):
+    """VOUT in volts for each level that the log reports as 'LABEL at N dBm: V V'; every level asked for must be
+    there, once."""
+    pattern = re.compile(rf"^{re.escape(label)} at (-?\d+) dBm: (\S+) V\s*$")
     found = {}
     for line in log_text.splitlines():
-        match = READING.match(line.strip())
+        match = pattern.match(line.strip())
         if not match:
             continue
         level = int(match.group(1))
         try:
             value = float(match.group(2))
         except ValueError:
-            raise ValueError(f"unreadable reading: {line.strip()}") from None
+            raise ValueError(f"unreadable {label}: {line.strip()}") from None
         if not math.isfinite(value):
-            raise ValueError(f"reading is not a number: {line.strip()}")
+            raise ValueError(f"{label} is not a number: {line.strip()}")
         if level in found:
-            raise ValueError(f"two readings at {level} dBm")
+            raise ValueError(f"two {label}s at {level} dBm")
         found[level] = value
     missing = [level for level in levels if level not in found]
     if missing:
-        raise ValueError(f"no reading at {missing} dBm")
+        raise ValueError(f"no {label} at {missing} dBm")
     return found
 
 

@@ -111,6 +111,16 @@ def amplitude(dbm):
     return 2 * (0.1 * 10 ** (dbm / 10)) ** 0.5
 
 
+def envelope_steps(values, level_s, delay_s=0.0, edge_s=ENVELOPE_EDGE_S):
+    """B-source expression of a stepped envelope, one value a slot, each step delay_s into its slot."""
+    terms = [f"{values[0]:.6g}"]
+    for index in range(1, len(values)):
+        change = values[index] - values[index - 1]
+        if change:
+            terms.append(f"{change:.6g} * (0.5 + 0.5 * tanh((time - {index * level_s + delay_s:.6g}) / {edge_s:.3g}))")
+    return " + ".join(terms)
+
+
 def carrier(levels, level_s=LEVEL_S):
     """Carrier with one level a slot from time 0; None is no carrier.
 
@@ -118,12 +128,7 @@ def carrier(levels, level_s=LEVEL_S):
     first-order step and a run of short ones.
     """
     values = [0.0 if level is None else amplitude(level) for level in levels]
-    terms = [f"{values[0]:.6g}"]
-    for index in range(1, len(values)):
-        change = values[index] - values[index - 1]
-        if change:
-            terms.append(f"{change:.6g} * (0.5 + 0.5 * tanh((time - {index * level_s:.4g}) / {ENVELOPE_EDGE_S:.3g}))")
-    envelope = " + ".join(terms)
+    envelope = envelope_steps(values, level_s)
     # The harness holds rf at 0 V behind its 50 ohm, so the source EMF enters as its Norton current.
     return (f"benv env 0 v = {envelope}\n"
             f"brf 0 rfin i = v(env) * sin({2 * 3.141592653589793 * CARRIER_HZ:.10g} * time) / 50")
@@ -138,11 +143,18 @@ def pins(slp, icp, en=None, clock=True):
     return "\n".join(lines)
 
 
-def settle_control(state, saves="", probes="", step_s=HOLD_STEP_S, tolerance_v=SETTLE_TOLERANCE_V):
-    """Hold at 1 ns steps, checking every 100 ns whether VOUT moved less than 0.3 mV over 200 ns."""
-    return f"""{saves}
-save v(vout) i(vcc) v(xdut.biasn) v(xdut.vstg) v(vcc)
-let check_at = {SETTLE_FIRST_S:.4g}
+def hold_loop(watched, tolerance_v, step_s=HOLD_STEP_S):
+    """Control lines that run the transient in 100 ns pieces from 0.9 us until every watched node has moved less
+    than tolerance_v over 200 ns, or 3 us have passed; settled is then 1 or 0, and moved the largest movement."""
+    checks = []
+    for index, node in enumerate(watched):
+        name = "moved" if index == 0 else f"moved{index}"
+        checks += [f"  let vwin = v({node}) * window + v({node})[length(time) - 1] * (1 - window)",
+                   f"  let {name} = vecmax(vwin) - vecmin(vwin)"]
+        if index:
+            checks += [f"  if {name} > moved", f"    let moved = {name}", "  end"]
+    lines = "\n".join(checks)
+    return f"""let check_at = {SETTLE_FIRST_S:.4g}
 stop when time > $&check_at
 tran {step_s:.3g} {SETTLE_LIMIT_S:.4g} 0 {step_s:.3g}
 let settled = 0
@@ -150,8 +162,7 @@ let passes = 0
 while passes < 30
   let now = time[length(time) - 1]
   let window = (time ge (now - {SETTLE_WINDOW_S:.4g}))
-  let vwin = v(vout) * window + v(vout)[length(time) - 1] * (1 - window)
-  let moved = vecmax(vwin) - vecmin(vwin)
+{lines}
   if moved < {tolerance_v:.4g}
     let settled = 1
     break
@@ -165,7 +176,14 @@ while passes < 30
   resume
   let passes = passes + 1
 end
-let last = length(time) - 1
+"""
+
+
+def settle_control(state, saves="", probes="", step_s=HOLD_STEP_S, tolerance_v=SETTLE_TOLERANCE_V):
+    """Hold at 1 ns steps, checking every 100 ns whether VOUT moved less than 0.3 mV over 200 ns."""
+    return f"""{saves}
+save v(vout) i(vcc) v(xdut.biasn) v(xdut.vstg) v(vcc)
+{hold_loop(["vout"], tolerance_v, step_s)}let last = length(time) - 1
 let settled_at = time[last]
 echo "settle time: $&settled_at s, VOUT moved $&moved V over the last 200 ns"
 if settled < 1

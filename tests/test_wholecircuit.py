@@ -191,6 +191,34 @@ xdut vcc fake
         self.assertFalse(state)
 
 
+class HoldLoopNodes(unittest.TestCase):
+    """The hold loop with several watched nodes waits for the slowest of them, in either order."""
+
+    def settled_at(self, first, second):
+        deck = f"""* hold loop test
+bfast fast 0 v = 1.0 + 0.1 * exp(-time / 20n)
+bslow slow 0 v = 1.0 + 0.1 * exp(-time / 200n)
+.control
+save v(fast) v(slow)
+{wc.hold_loop([first, second], 0.3e-3)}let at = time[length(time) - 1]
+echo "settled = $&settled"
+echo "at = $&at"
+.endc
+.end
+"""
+        code, log, folder = ngspice(deck)
+        shutil.rmtree(folder)
+        self.assertEqual(code, 0, log)
+        self.assertEqual(wc.figure(log, "settled"), 1.0)
+        return wc.figure(log, "at")
+
+    def test_slowest_node_decides(self):
+        # the 200 ns node settles between 1.2 and 1.3 us, the 20 ns one at the first check
+        for order in (("fast", "slow"), ("slow", "fast")):
+            at = self.settled_at(*order)
+            self.assertGreater(at, 1.2e-6)
+            self.assertLess(at, 1.32e-6)
+
 class SearchMeasure(unittest.TestCase):
     """The trim bench's strobe report on comparator inputs and answers of known shape."""
 

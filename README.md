@@ -130,7 +130,11 @@ A seeded Gaussian term at the input stands for the noise, sized from a .noise ru
 bias block at all 128 codes, and the chain on its own with the summing node held, where each stage's output and each
 detector's collector currents are read inside the chain's transient at twelve levels. It then runs the model from
 -70 to +5 dBm and compares it with its own run of the whole circuit at -50 to -10 dBm. No parameter is fitted to the
-whole circuit's readings.
+whole circuit's readings, but the detector laws are fitted to the detectors' own currents in the chain at those
+twelve levels (two numbers for D1 to D5 together, two each for D0 and Dtop, about 1 uA of residual). agree_mv is
+therefore a check of the fold, the output amplifier's transfer and the replica loop's bias under the carrier on top
+of that fit, more than an independent check of the chain's law. The chain bench holds BIASN at the loop's settled
+value with an ideal source, which only the bench uses.
 
 tb/trim_sar_tb.sv runs trim_sar on the model with a behavioural comparator and checks every search against the code
 that the model itself puts nearest the target, and tb/trim_sar_reset_tb.sv is the reset test, on the RTL and on a

@@ -116,7 +116,10 @@ the whole circuit at codes 32 (CI run of commit 8ae4b8b, extracted cells):
 | -10 dBm | 1.3933 V | 1.3938 V | -0.5 mV |
 | 0 dBm | 1.5924 V | 1.5814 V | +11.0 mV |
 
-The model is read here without its noise term, since the circuit's transient is noiseless. At 0 dBm D0 and Dtop
+The detector laws of the model are fitted to the detectors' own currents inside the chain at twelve input levels,
+so this comparison checks the fold, the output amplifier and the bias under the carrier on top of that fit more
+than it checks the chain's law on its own. The model is read here without its noise term, since the circuit's
+transient is noiseless. At 0 dBm D0 and Dtop
 see the unlimited input and leave the tanh^2 law that the model gives them, so the model reads 11 mV high there;
 the five levels that the specification compares stay within 4.0 mV. With the noise term the model's range within
 1 dB is 57 dB at tt (-52 to +5 dBm).

@@ -484,3 +484,17 @@ signoff/bosun.toml with twelve jobs on the eight cores, so that the trim runs st
 run of commit e2f18ff the trim runs shared the cores with the rest until the queue drained, every run took more CPU
 time for it, and CI took 3821 s and 23223 CPU-s (6.45 CPU-hours, over the budget's 6). `make signoff` is back to
 signoff's own job count.
+
+## Model sampling and stage law
+
+With 64 samples over a whole carrier cycle the model's detector average was 3.7 mV (0.19 dB) off the exact
+integral. The chain is odd and every detector even, so the model now takes its 64 samples over a quarter cycle, within
+0.9 mV of the integral (tests/test_model_icarus.py). The stages' compression differs from A tanh(Gx/A) by up to 5 %
+between 50 and 200 mV of output; the detector laws, fitted in the chain, absorb most of it, and the model's stages
+have no bandwidth of their own.
+
+## Logic bench tripped by the model's noise
+
+The logic bench's first settling check compared one reading of the model with a later one and failed on the model's
+own input noise, about 0.4 mV rms at VOUT. It now averages 8 samples a code and 32 for the late reading, and allows a
+quarter of an intercept step.
