@@ -211,7 +211,8 @@ dummy devices. A carrier run costs about 0.7 CPU-s an RF nanosecond at typical, 
 gear integration at 10 ps is used (cpu_s of the chain benches in the CI run above). The trim search through d_cosim
 is the longest chain of runs (about 2000 to 2300 CPU-s a corner). The CI run of commit 8ae4b8b took 3950 s on eight
 cores and 20417 CPU-seconds (5.7 CPU-hours): inside the simulation budget's 6 CPU-hours, but over its 60 minutes
-and the 30 minutes the specification aims at (signoff/pending, doc/failures.md). The trim runs wait about 11 minutes
+and the 30 minutes the specification aims at (signoff/pending, doc/failures.md). The run of commit dfa6794, with
+the same benches, took 4225 s and 6.3 CPU-hours, since every run of it was about 10 % slower on the same host. The trim runs wait about 11 minutes
 for a core behind the chain and enable runs, and the planted model fault reruns the model bench once the rest is
 done. .ci/run prints both times at its end.
 
