@@ -13,6 +13,6 @@ xq2 outp inn tail gnd npn13G2 Nx=8
 * tail
 xrgate biasn gt gnd rhigh w=1u l=3.3u               ; 5 kohm with the gate filter below: 80 MHz, keeps carrier off BIASN
 xcgate gt gnd cap_cmim w=14u l=14u                  ; 0.3 pF
-xmt tail gt src gnd sg13_hv_nmos w=20u l=1u ng=4 as=7.6p ad=7.6p ps=28u pd=28u
+xmt tail gt src gnd sg13_hv_nmos w=44u l=1u ng=8 as=16.7p ad=16.7p ps=60u pd=60u
 xrs src gnd gnd rppd w=4u l=6u                      ; 400 ohm degeneration, 0.37 V at 0.92 mA
 .ends a0_cell
