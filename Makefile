@@ -59,9 +59,21 @@ sim-%: build
 block-%: build
 	$(SIGNOFF) sim benches/blocks.toml $* --corner $(or $(CORNER),tt)
 
-# RF integration method and step against trapezoidal integration at 10 ps, a record outside CI
+# RF integration method and step against trapezoidal integration at 10 ps (gear at 5 ps where that stops), a record
+# outside CI; convergence-hot repeats it at tt, 85 C and 2.7 V, and convergence-fast at the fast corner
 convergence: build
 	$(SIGNOFF) sim benches/blocks.toml convergence --corner tt
+
+.PHONY: convergence-hot convergence-fast trim-hot-low
+convergence-hot: build
+	$(SIGNOFF) sim benches/blocks.toml convergence --corner tt --at vdd=2.7 --at temp=85 --out build/signoff/convergence_hot
+
+convergence-fast: build
+	$(SIGNOFF) sim benches/blocks.toml convergence --corner fast --out build/signoff/convergence_fast
+
+# the production trim at 27 C and 3.3 V on typical models, read at 85 C and 2.7 V, a record outside CI
+trim-hot-low: build
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --at vdd=2.7 --at temp=85 --out build/signoff/trim_hot_low
 
 # Block benches at the four crossings of benches/crossings.toml, a record outside CI
 .PHONY: crossings

@@ -71,8 +71,35 @@ xa63 sum63 vo63 i5 i4 en vcc oastep slope=63
 * carrier ripple on the SLP = 32 amplifier, switched on for the second run only
 irip sum32 0 sin(0 0 4.8g)
 
+* slope code steps on an amplifier of its own at a fixed 213 uA (VOUT near the top), for the third run
+* 63 to 31 clears bit 5, the largest segment, and 31 to 63 sets it again. A cleared bit's switch gate charges
+* through its 0.93 Mohm pull-up, a set bit's is pulled down by its driver.
+.subckt oaslope sum vout s5s s4s s3s s2s s1s s0s en vcc
+rs5 s5s s5 1k
+rs4 s4s s4 1k
+rs3 s3s s3 1k
+rs2 s2s s2 1k
+rs1 s1s s1 1k
+rs0 s0s s0 1k
+rc5 vcc c5 1k
+rc4 0 c4 1k
+rc3 0 c3 1k
+rc2 0 c2 1k
+rc1 0 c1 1k
+rc0 0 c0 1k
+xb ibgoa iptoa iboa vcc oabias
+csum sum 0 1p
+rload vout 0 10k
+cload vout 0 10p
+xoa sum vout s5 s4 s3 s2 s1 s0 c5 c4 c3 c2 c1 c0 ibgoa iptoa iboa en vcc 0 outamp
+.ends oaslope
+vhi slp_hi 0 pwl(0 {vdd_dig} 100n {vdd_dig} {100n+te} 0 4100n 0 {4100n+te} {vdd_dig})
+vlo slp_lo 0 {vdd_dig}
+gds sums 0 det 0 1
+xas sums vos slp_hi slp_lo slp_lo slp_lo slp_lo slp_lo en vcc oaslope
+
 .control
-save v(vo0) v(vo32) v(vo63)
+save v(vo0) v(vo32) v(vo63) v(vos)
 tran 0.1n 2550n
 let tlast = time[length(time) - 1]
 if tlast < 2549n
@@ -123,5 +150,50 @@ meas tran rip_max max v(vo32) from = 12n to = 15n
 meas tran rip_min min v(vo32) from = 12n to = 15n
 let ripple_mv = (rip_max - rip_min) / 1m
 print ripple_mv
+
+* slope code steps: last time VOUT is more than 1 mV off its value 3.9 us after the step
+alter @irip[sin] = [ 0 0 4.8g ]
+alter vdet pwl = [ 0 213u 1 213u ]
+tran 1n 8100n
+let tlast = time[length(time) - 1]
+if tlast < 8099n
+  echo "ERROR: outstep: slope step run stopped early"
+  quit 1
+end
+let slp_settle_ns = 0
+compose slp_starts values 100n 4100n
+let k = 0
+foreach case slp_63_31 slp_31_63
+  let tstep = slp_starts[k]
+  let tfin = tstep + 3950n
+  let tend = tstep + 3999n
+  let vfinal = -1
+  let vbefore = -1
+  meas tran vfinal avg v(vos) from=$&tfin to=$&tend
+  let tpre = tstep - 20n
+  meas tran vbefore avg v(vos) from=$&tpre to=$&tstep
+  if vfinal < 0 or vbefore < 0
+    echo "ERROR: outstep: no final value for $case"
+    quit 1
+  end
+  let moved_mv = (vfinal - vbefore) / 1m
+  print moved_mv
+  if abs(moved_mv) < 20
+    echo "ERROR: outstep: $case moved VOUT by less than 20 mV"
+    quit 1
+  end
+  let err = abs(v(vos) - vfinal)
+  let tset = -1
+  meas tran tset when err = 1m cross = last from=$&tstep to=$&tfin
+  if tset < 0
+    echo "ERROR: outstep: no settling crossing for $case"
+    quit 1
+  end
+  let settle_{$case}_ns = (tset - tstep) / 1n
+  print settle_{$case}_ns
+  let slp_settle_ns = max(slp_settle_ns, settle_{$case}_ns)
+  let k = k + 1
+end
+print slp_settle_ns
 .endc
 .end

@@ -20,7 +20,10 @@ def sar_parts():
     """trim_sar in Icarus through d_cosim, with the tester's clock, reset and start at 1.2 V."""
     period = SAR_PERIOD_S
     start = SAR_START_S
-    return f"""vclk clk_s 0 pulse(0 {{vdd_dig}} {period / 2:.4g} 200p 200p {period / 2 - 200e-12:.4g} {period:.4g})
+    return f"""* XSPICE lowers trtol to 1 wherever an A device is present, which nearly tripled the search's time points.
+* xtrtol puts back the trtol of every other carrier run, whose readings the convergence record checks.
+.option xtrtol=7
+vclk clk_s 0 pulse(0 {{vdd_dig}} {period / 2:.4g} 200p 200p {period / 2 - 200e-12:.4g} {period:.4g})
 rclk clk_s clk 100
 vrst rst_s 0 pwl(0 0 50n 0 50.2n {{vdd_dig}})
 rrst rst_s rst_n 100
@@ -92,6 +95,11 @@ def body():
     print(f"slp_code = {slp}")
     if clipped:
         print("note: the slope code hit the end of its range")
+
+    # The tester waits after the slope code change, since a cleared bit's switch gate charges through its pull-up
+    # for about a microsecond, so the search starts from a state settled with the new code.
+    if slp != 32:
+        state, _ = wc.settle(trim_head, netlist, workdir, "slope_settle", slp=slp)
 
     # step 3, intercept search at -30 dBm against CMP_REF half a step below 1.000 V
     deck = wc.rf_deck(trim_head, netlist, state, [SAR_LEVEL_DBM], slp=slp, level_s=SAR_STOP_S, read=False,

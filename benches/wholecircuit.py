@@ -38,6 +38,9 @@ LEVEL_S = 100e-9
 ENVELOPE_EDGE_S = 0.5e-9
 READ_FROM_S = 70e-9
 
+# carrier runs above this temperature integrate with gear at 10 ps
+HOT_C = 60
+
 
 def circuit(icp_pins=True):
     """The top level with its bench harness; the trim search drives the ICP pins itself."""
@@ -295,20 +298,20 @@ def readings_block(levels, level_s=LEVEL_S):
     return "\n".join(lines)
 
 
-def rf_numerics(head):
-    """Integration method and step of a carrier run under this header.
+def rf_numerics(head, levels=()):
+    """Integration method and step of a carrier run under this header and these input levels.
 
-    Trapezoidal integration at 30 ps reads within 2 mV of a 10 ps trapezoidal run. With bcs HBT models at 85 C
-    it stops within 300 ns on a NaN from an npn13G2's self-heating, whatever the step, damping or tolerance, so
-    hot bcs runs use gear integration at 10 ps, which read 1.4 mV below trapezoidal at 10 ps in the convergence
-    run at typical (RV-12).
+    Trapezoidal integration at 30 ps reads within 2 mV of a 10 ps trapezoidal run. It stops with "timestep too
+    small" in hot runs (bcs HBT models at 85 C on an npn13G2 self-heating NaN, typical models at 85 C and 2.7 V on
+    D5's middle device) and at inputs above 0 dBm, whatever the step, damping or tolerance. Those runs use gear
+    integration at 10 ps, checked against gear at 5 ps where no trapezoidal reference runs (RV-12, RV-27).
     """
     temps = re.findall(r"^\.temp\s+(\S+)", head, re.M)
     if len(temps) != 1:
         raise BenchError(f"the header sets the temperature {len(temps)} times")
-    hot = float(temps[0]) > 60
-    bcs = re.search(r"cornerHBT\.lib\s+hbt_bcs\b", head, re.I)
-    return ("gear", "10p") if hot and bcs else ("trap", "30p")
+    hot = float(temps[0]) > HOT_C
+    strong = any(level is not None and level > 0 for level in levels)
+    return ("gear", "10p") if hot or strong else ("trap", "30p")
 
 
 def rf_deck(head, netlist, state, levels, slp=32, icp=32, level_s=LEVEL_S, read=True, extra="",
@@ -316,7 +319,7 @@ def rf_deck(head, netlist, state, levels, slp=32, icp=32, level_s=LEVEL_S, read=
             title="carrier run", numerics=None):
     """Carrier run from the settled state, levels stepped inside it; numerics overrides method and step."""
     stop = stop_s if stop_s is not None else len(levels) * level_s
-    method, step = numerics or rf_numerics(head)
+    method, step = numerics or rf_numerics(head, levels)
     saves, probes = vce_blocks()
     return f"""* {title}
 {head}

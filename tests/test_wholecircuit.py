@@ -47,12 +47,19 @@ class Numerics(unittest.TestCase):
         return (f".lib {self.LIB}cornerMOShv.lib mos_ff\n.lib {self.LIB}cornerHBT.lib {hbt}\n"
                 f".temp {temp}\n.param vdd=3.6\n")
 
-    def test_trapezoidal_except_hot_bcs(self):
+    def test_trapezoidal_except_hot_or_strong(self):
         self.assertEqual(wc.rf_numerics(self.head("hbt_typ", 27)), ("trap", "30p"))
         self.assertEqual(wc.rf_numerics(self.head("hbt_wcs", -40)), ("trap", "30p"))
         self.assertEqual(wc.rf_numerics(self.head("hbt_bcs", 27)), ("trap", "30p"))
         self.assertEqual(wc.rf_numerics(self.head("hbt_bcs", 85)), ("gear", "10p"))
-        self.assertEqual(wc.rf_numerics(self.head("hbt_typ", 85)), ("trap", "30p"))
+        self.assertEqual(wc.rf_numerics(self.head("hbt_typ", 85)), ("gear", "10p"))
+        self.assertEqual(wc.rf_numerics(self.head("hbt_wcs", 60)), ("trap", "30p"))
+
+    def test_levels_above_0_dbm_use_gear(self):
+        head = self.head("hbt_typ", 27)
+        self.assertEqual(wc.rf_numerics(head, [-50, None, 0]), ("trap", "30p"))
+        self.assertEqual(wc.rf_numerics(head, [0, 5]), ("gear", "10p"))
+        self.assertEqual(wc.rf_numerics(head, [10, -30]), ("gear", "10p"))
 
     def test_missing_or_repeated_temperature_fails(self):
         for head in (self.head("hbt_bcs", 85).replace(".temp 85\n", ""),

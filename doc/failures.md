@@ -498,3 +498,24 @@ have no bandwidth of their own.
 The logic bench's first settling check compared one reading of the model with a later one and failed on the model's
 own input noise, about 0.4 mV rms at VOUT. It now averages 8 samples a code and 32 for the late reading, and allows a
 quarter of an intercept step.
+
+## Time points of the trim search
+
+The search run of the trim bench took 91,777 time points for 1.06 us at the fast corner, where its 30 ps step asks
+for 35,333, and so about 2,100 CPU-s of the trim bench's 2,500. The step sizes were small all through the run, even
+in its first 25 ns where nothing digital moves (1,464 points against 840 for the same deck with the logic's A
+devices taken out). Cause: ngspice lowers trtol from 7 to 1 wherever an XSPICE A device is present ("Reducing trtol
+to 1 for xspice 'A' devices"), and a lone adc_bridge was enough to do it. Fix: the search deck sets xtrtol = 7, the
+trtol of every other carrier run. At the fast corner the search took 35,674 points and 1,323 s against 86,135 points
+and 2,728 s on the same deck and state, with the same six decisions and the same code (33); each VOUT - CMP_REF at
+a strobe moved by 0.5 to 0.6 mV, inside the 2 mV that the convergence rule allows (both runs by hand from the trim
+bench's fast run folder, extracted cells, on one host under the same load).
+
+## Slope code change during the search
+
+The trim bench started its intercept search from the state that it had settled with SLP = 32, with the new slope
+code applied at the start of the run. A cleared slope bit's switch gate charges through its 0.93 Mohm pull-up into
+about 0.55 pF, so R_F settled for about a microsecond while the search ran: clearing bit 5 (SLP 63 to 31) settles
+VOUT to 1 mV in 781 ns at tt and 1,113 ns at slow (outstep bench, 213 uA, schematic), while setting it takes 68 to
+77 ns. The trim procedure said that every reading waits 70 ns after a code change. Fix: the procedure waits 2 us
+after the slope code is applied, and the trim bench settles the circuit again with the new code before the search.
