@@ -38,6 +38,14 @@ if (vb < 0.5) | (vb > vc - 0.3)
   quit 1
 end
 
+* output headroom: drain to source of the PMOS output cascode and of the NMOS one below it
+* Both need about 0.16 V to stay in saturation at 85 C, so the printed value less that is the margin.
+let cascode_vds = v(xea.fr) - vb
+let mirror_vds = vb - v(xea.mc2)
+echo "biasn_v = $&vb"
+echo "cascode_vds_v = $&cascode_vds"
+echo "mirror_vds_v = $&mirror_vds"
+
 * voltage injection: return over forward
 ac dec 40 1 1g
 let tv = -v(eaout) / v(biasn)
@@ -75,5 +83,26 @@ if found = 0
 end
 echo "ugf_mhz = $&ugf"
 echo "pm_deg = $&pm"
+
+* gate filter of cell 1, BIASN to its tail gate
+let filter = ac1.v(xcell1.gt) / ac1.v(biasn)
+let filter_db = db(filter) - db(filter[0])
+let k = 1
+let found = 0
+while k < n
+  if (filter_db[k-1] >= -3) & (filter_db[k] < -3)
+    let frac = (filter_db[k-1] + 3) / (filter_db[k-1] - filter_db[k])
+    let lf = log10(ac1.freq[k-1]) + frac * (log10(ac1.freq[k]) - log10(ac1.freq[k-1]))
+    let gate_filter = 10^lf / 1e6
+    let found = 1
+    break
+  end
+  let k = k + 1
+end
+if found = 0
+  echo "error: gate filter never falls 3 dB"
+  quit 1
+end
+echo "gate_filter_mhz = $&gate_filter"
 .endc
 .end

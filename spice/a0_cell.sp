@@ -12,7 +12,8 @@ xq2 outp inn tail gnd npn13G2 Nx=8
 
 * tail
 xrgate biasn gt gnd rhigh w=1u l=3.3u               ; 5 kohm with the gate filter below: 80 MHz, keeps carrier off BIASN
-xcgate gt gnd cap_cmim w=14u l=14u                  ; 0.3 pF
-xmt tail gt src gnd sg13_hv_nmos w=44u l=1u ng=8 as=16.7p ad=16.7p ps=60u pd=60u
+xcgate gt gnd cap_cmim w=11.5u l=11.5u              ; 0.2 pF, the tail's own gate makes up the rest
+* Wide, so BIASN stays below 1.8 V at 85 C and 2.7 V, inside the error amplifier's output range
+xmt tail gt src gnd sg13_hv_nmos w=88u l=1u ng=16 as=31.7p ad=31.7p ps=110u pd=110u
 xrs src gnd gnd rppd w=4u l=6u                      ; 400 ohm degeneration, 0.37 V at 0.92 mA
 .ends a0_cell

@@ -159,9 +159,9 @@ xqb62 outp inn tail gnd npn13G2 Nx=1
 xqb63 outp inn tail gnd npn13G2 Nx=1
 xqb64 outp inn tail gnd npn13G2 Nx=1
 
-* tail, one finger of the chain cell's and four of its degeneration units
+* tail, a quarter of the chain cell's fingers and four of its degeneration units
 * The gate sits on biasn directly: no carrier here, and the loop loses a pole.
-xmt tail biasn src gnd sg13_hv_nmos w=11u l=1u ng=2 as=4.2p ad=4.2p ps=15u pd=15u
+xmt tail biasn src gnd sg13_hv_nmos w=22u l=1u ng=4 as=7.9p ad=7.9p ps=28u pd=28u
 xrs1 src deg1 gnd rppd w=4u l=6u
 xrs2 deg1 deg2 gnd rppd w=4u l=6u
 xrs3 deg2 deg3 gnd rppd w=4u l=6u
