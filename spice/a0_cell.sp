@@ -13,8 +13,8 @@ xq2 outp inn tail gnd npn13G2 Nx=8
 * tail
 xrgate biasn gt gnd rhigh w=1u l=3.3u               ; 5 kohm with the gate filter below: 80 MHz, keeps carrier off BIASN
 xcgate gt gnd cap_cmim w=11.5u l=11.5u              ; 0.2 pF, the tail's own gate makes up the rest
-* Wide, so BIASN stays below 1.8 V at 85 C and 2.7 V, inside the error amplifier's output range. Eight long fingers,
+* Wide, so BIASN stays below 1.8 V at 85 C and 2.7 V, inside the error amplifier's output range. Four long fingers,
 * since the extraction keeps every finger as a device and each costs CPU time in every whole-circuit run.
-xmt tail gt src gnd sg13_hv_nmos w=88u l=1u ng=8 as=33.4p ad=33.4p ps=104u pd=104u
+xmt tail gt src gnd sg13_hv_nmos w=88u l=1u ng=4 as=33.4p ad=33.4p ps=96u pd=96u
 xrs src gnd gnd rppd w=4u l=6u                      ; 400 ohm degeneration, 0.37 V at 0.92 mA
 .ends a0_cell

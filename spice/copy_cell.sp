@@ -161,7 +161,7 @@ xqb64 outp inn tail gnd npn13G2 Nx=1
 
 * tail, a quarter of the chain cell's fingers and four of its degeneration units
 * The gate sits on biasn directly: no carrier here, and the loop loses a pole.
-xmt tail biasn src gnd sg13_hv_nmos w=22u l=1u ng=2 as=8.4p ad=8.4p ps=26u pd=26u
+xmt tail biasn src gnd sg13_hv_nmos w=22u l=1u ng=1 as=8.4p ad=8.4p ps=44.8u pd=44.8u
 xrs1 src deg1 gnd rppd w=4u l=6u
 xrs2 deg1 deg2 gnd rppd w=4u l=6u
 xrs3 deg2 deg3 gnd rppd w=4u l=6u
