@@ -47,7 +47,7 @@ set vce_peak = 0
 set vce_where = none
 * end vce saves
 save time v(vcc) v(vout) i(vcc) i(vcc_bias) v(vstg_b) i(vm1) i(vm2) i(vm3) i(vm4) i(vm5) i(vm6) i(vmd)
-save v(xdut.biasn) v(xdut.vstg)
+save v(xdut.biasn) v(xdut.vstg) v(xdut.xchain.acg)
 tran 1n 3u 0 5n
 
 * bias currents within 5 % of their end values, and no drift over the last 200 steps
@@ -85,6 +85,14 @@ let whole_ns = vecmax(time * (late gt 0)) * 1e9
 echo "whole_start_ns = $&whole_ns"
 let idd_on_ma = icc[n-1] * 1e3
 echo "idd_on_ma = $&idd_on_ma"
+
+* stage bias and the reference base behind it: deepest drop below VCC past the settled drop
+let drop = v(vcc) - v(xdut.vstg)
+let stage_bias_sag_mv = (vecmax(drop) - drop[n-1]) * 1e3
+let drop = v(vcc) - v(xdut.xchain.acg)
+let reference_sag_mv = (vecmax(drop) - drop[n-1]) * 1e3
+echo "stage_bias_sag_mv = $&stage_bias_sag_mv"
+echo "reference_sag_mv = $&reference_sag_mv"
 * begin vce probes (written by benches/vce_probes.py)
 let vce_this = vecmax(v(xdut.xbias.c1) - 0)
 if vce_this > $vce_peak

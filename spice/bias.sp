@@ -106,9 +106,22 @@ xmf gnd vx vstg vcc sg13_hv_pmos w=40u l=2u as=19.2p ad=19.2p ps=81u pd=81u    ;
 cwire_stg vstg gnd 20f
 
 * stage bias hold
-* Until the core runs, xhu holds vstg at VCC: the chain's 10 pF to ground would drag it toward VCC/2 during
-* a supply ramp while the collectors sit at VCC. With EN low, run rises with VCC during a ramp, so xhe holds
-* vstg instead (cell 1 saw 1.61 V collector to emitter without it).
-xhu vstg run vcc vcc sg13_hv_pmos w=10u l=0.45u as=4.8p ad=4.8p ps=21u pd=21u
-xhe vstg en vcc vcc sg13_hv_pmos w=4u l=0.45u as=1.9p ad=1.9p ps=9u pd=9u
+* xhu holds vstg at VCC through a supply ramp and until the chain's fold sources run. Until then the detector
+* tails pull the fold nodes down, the detectors saturate and their bases draw up to about 0.3 mA from the stage
+* inputs, which dragged vstg 0.6 V below VCC (1.56 V across a chain pair at ss, 3.6 V, -40 C). xhe adds to the
+* hold while EN is low.
+xhu vstg fold vcc vcc sg13_hv_pmos w=40u l=0.45u as=19.2p ad=19.2p ps=81u pd=81u   ; 0.3 mA of detector base current at 40 mV
+xhe vstg en vcc vcc sg13_hv_pmos w=20u l=0.45u as=9.6p ad=9.6p ps=41u pd=41u   ; 0.15 mA into the chain's 12 pF in a 0.3 us ramp
+
+* fold gate replica
+* A small copy of the chain's fold gate (diode at its current density, gate area as load) tells when the fold
+* sources are on, and tracks the supply ramp, threshold and gate oxide with them. The load is about six times
+* the fold gate's area per unit current, so fold rises 130 to 180 ns after the real gate has settled (ss, 3.6 V,
+* -40 C) and the hold costs about 300 ns of start-up.
+xfr fr fr vcc vcc sg13_hv_pmos w=6.25u l=1u as=3p ad=3p ps=13.5u pd=13.5u
+xfc vcc fr vcc vcc sg13_hv_pmos w=150u l=4u ng=6 as=57p ad=57p ps=160u pd=160u
+xfs fr vnb gnd gnd sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u            ; 2.5 uA, a quarter of xnn
+xfp fold fr vcc vcc sg13_hv_pmos w=50u l=1u as=24p ad=24p ps=101u pd=101u      ; 20 uA at the end, trips at about a third
+xfn fold vnb gnd gnd sg13_hv_nmos w=1u l=4u as=0.5p ad=0.5p ps=3u pd=3u
+xfk fold gnd gnd rhigh w=0.5u l=340u                ; 0.9 Mohm keeps fold low from the first millivolt of a ramp
 .ends bias
