@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/bosun.toml
 SOURCES := $(wildcard spice/*.sp)
 TOP_NETS := rfin vout en slp5 slp4 slp3 slp2 slp1 slp0 icp5 icp4 icp3 icp2 icp1 icp0 cmp_ref cmp_clk cmp_out vcc vdd12 0
-PROBED := benches/startup.sp
+PROBED := benches/startup.sp benches/enstep.sp
 
 .PHONY: all check build probes probes-check test signoff pending convergence sim-%
 
@@ -79,7 +79,7 @@ trim-hot-low: build
 .PHONY: crossings
 crossings:
 	@status=0; for bench in a0cell det ealoop outloop outstep comparator startup enstep replica; do \
-	  for corner in cold_high hot_low slow_bcs_passives fast_wcs_passives; do \
+	  for corner in cold_high hot_low slow_bcs_passives fast_wcs_passives tt_bcs_hot_low ss_bcs_hot_low; do \
 	    echo "== $$bench at $$corner"; \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner || status=1; \
 	  done; \
