@@ -282,6 +282,50 @@ def vce_blocks():
     return "\n".join(saves), "\n".join(probes)
 
 
+def npn_terminals(subckts, cell, prefix, netmap, found):
+    """(name, base, collector) of every npn13G2 below cell, in full hierarchical names."""
+    for words in subckts[cell][1]:
+        nets, child = vce_probes.instance_nets(words)
+
+        def resolve(net):
+            if net in netmap:
+                return netmap[net]
+            return "0" if net in ("0", "gnd!") else f"{prefix}{net}"
+
+        if child == "npn13g2":
+            found.append((f"{prefix}{words[0]}", resolve(nets[1]), resolve(nets[0])))
+        elif child in subckts:
+            child_ports = subckts[child][0]
+            if len(child_ports) != len(nets):
+                raise BenchError(f"{prefix}{words[0]} has {len(nets)} nets, {child} has {len(child_ports)} ports")
+            npn_terminals(subckts, child, f"{prefix}{words[0]}.",
+                          {port: resolve(net) for port, net in zip(child_ports, nets)}, found)
+
+
+def junction_blocks(instances):
+    """Save lines and probe lines for the largest forward base-collector voltage of the npn13G2 below the given
+    instances of the top level (for example xdut.xchain.xa1), printed as vbc_max_v."""
+    subckts = vce_probes.read_subckts(SOURCES)
+    ports = subckts["bosun_top"][0]
+    nets = TOP_NETS.split()
+    if len(ports) != len(nets):
+        raise BenchError(f"bosun_top has {len(ports)} ports, the benches drive {len(nets)}")
+    found = []
+    npn_terminals(subckts, "bosun_top", "xdut.", dict(zip(ports, nets)), found)
+    chosen = [device for device in found if device[0].startswith(tuple(f"{name}." for name in instances))]
+    missing = [name for name in instances if not any(device[0].startswith(f"{name}.") for device in chosen)]
+    if missing:
+        raise BenchError(f"no npn13G2 below {', '.join(missing)}")
+    nodes = sorted({node for _, base, collector in chosen for node in (base, collector) if node != "0"})
+    saves = [f"save {' '.join(vce_probes.node(n) for n in nodes[i:i + 6])}" for i in range(0, len(nodes), 6)]
+    probes = ["let vbc_peak = -10", "set vbc_where = none"]
+    for name, base, collector in chosen:
+        probes += [f"let vbc_this = vecmax({vce_probes.node(base)} - {vce_probes.node(collector)})",
+                   "if vbc_this > vbc_peak", "  let vbc_peak = vbc_this", f"  set vbc_where = {name}", "end"]
+    probes += ['echo "vbc_max_v = $&vbc_peak"', 'echo "vbc_at: $vbc_where"']
+    return "\n".join(saves), "\n".join(probes)
+
+
 def readings_block(levels, level_s=LEVEL_S):
     """Control lines that print one averaged VOUT a level."""
     lines = []

@@ -6,14 +6,29 @@ xrterm in1 acg gnd rppd w=10u l=1.65u               ; 50 ohm termination
 xcacg1 acg gnd cap_cmim w=58u l=58u                 ; 2 x 5 pF: AC ground for the reference base (DR-3)
 xcacg2 acg gnd cap_cmim w=58u l=58u
 xcvstg vstg vcc cap_cmim w=36u l=36u                ; 2 pF, holds the stage bias line to VCC at RF
-xracg vstg acg gnd rppd w=1u l=7.5u                 ; 2 kohm, 20 ns with the 10 pF, so the bases follow a VCC ramp
+
+* input bias
+* At +10 dBm the input node peaks 1 V above its DC level, so cell 1 and D0 sit lower than the later stages. An
+* npn13G2's base-collector junction passes 1 uA at 0.84 V forward at -40 C but at 0.67 V at 85 C, while at -40 C
+* the largest VCE of cell 1 is what limits the drop. The drop on acg therefore grows with temperature: a scaled
+* chain tail (I_T, PTAT) and a detector-sized bandgap sink share xracg, about 0.39 / 0.47 / 0.53 V at -40 / 27 /
+* 85 C. D0's collectors sit on the fold nodes, which sag 0.5 V below VCC at -40 C, so its bases are another 0.4 V
+* lower, flat.
+xracg vcc acg gnd rppd w=1u l=10.9u                 ; 2.9 kohm, 30 ns with the 10 pF
+xmsh acg biasn ssh gnd sg13_hv_nmos w=5.5u l=1u as=2.1p ad=2.1p ps=11.8u pd=11.8u   ; an eighth of a chain tail, 115 uA
+xrsh ssh gnd gnd rppd w=1u l=12u                    ; 3.2 kohm, eight times the tail's 400 ohm
+xrref0 acg ref0 gnd rppd w=1u l=38.2u               ; 10 kohm at 40 uA
+xmbg ref0 ibgdet sbg gnd sg13_hv_nmos w=1u l=4u m=28 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; a detector tail, 40 uA
+xrbg sbg gnd gnd rppd w=1u l=4.5u
+xcref0 ref0 acg cap_cmim w=36u l=36u                ; 2 pF, D0's reference base on the input's AC ground
+xcin0 in1 in0 cap_cmim w=26u l=26u                  ; 1 pF into D0's signal base, 66 ohm against the 2 kohm string
 xcta in1 top cap_cmim w=11.5u l=11.5u               ; -10 dB tap for Dtop with the capacitor below and Dtop's base
 xctb top acg cap_cmim w=16.8u l=16.8u
 xrtop acg top gnd rhigh w=1u l=14.5u                ; 20 kohm DC path for the tap
 
 * single-ended detector midpoints (third base halfway between the signal bases)
-xrm0a in1 m0 gnd rppd w=1u l=3.7u                   ; 1 kohm each, matched pair
-xrm0b m0 acg gnd rppd w=1u l=3.7u
+xrm0a in0 m0 gnd rppd w=1u l=3.7u                   ; 1 kohm each, matched pair, also the DC path of in0
+xrm0b m0 ref0 gnd rppd w=1u l=3.7u
 xrmta top mt gnd rppd w=1u l=3.7u
 xrmtb mt acg gnd rppd w=1u l=3.7u
 
@@ -49,7 +64,7 @@ xrb6n vstg i6n gnd rhigh w=1u l=14.5u
 
 * detectors
 xdtop top acg mt fa fb ibgdet vcc gnd det_cell units=24   ; 0.86 I_D on the unlimited input (DR-4)
-xd0 in1 acg m0 fa fb ibgdet vcc gnd det_cell units=24
+xd0 in0 ref0 m0 fa fb ibgdet vcc gnd det_cell units=24
 xd1 i2p i2n m2 fa fb ibgdet vcc gnd det_cell
 xd2 i3p i3n m3 fa fb ibgdet vcc gnd det_cell
 xd3 i4p i4n m4 fa fb ibgdet vcc gnd det_cell
@@ -104,6 +119,8 @@ cwire_fa fa gnd 40f
 cwire_fb fb gnd 40f
 cwire_sum sum gnd 20f
 cwire_in1 in1 gnd 15f
+cwire_in0 in0 gnd 5f
+cwire_ref0 ref0 gnd 5f
 cwire_o1p o1p gnd 5f
 cwire_o1n o1n gnd 5f
 cwire_o2p o2p gnd 5f
