@@ -8,12 +8,11 @@ xcacg2 acg gnd cap_cmim w=58u l=58u
 xcvstg vstg vcc cap_cmim w=36u l=36u                ; 2 pF, holds the stage bias line to VCC at RF
 
 * input bias
-* At +10 dBm the input node peaks 1 V above its DC level, so cell 1 and D0 sit lower than the later stages. An
-* npn13G2's base-collector junction passes 1 uA at 0.84 V forward at -40 C but at 0.67 V at 85 C, while at -40 C
-* the largest VCE of cell 1 is what limits the drop. The drop on acg therefore grows with temperature: a scaled
-* chain tail (I_T, PTAT) and a detector-sized bandgap sink share xracg, about 0.39 / 0.47 / 0.53 V at -40 / 27 /
-* 85 C. D0's collectors sit on the fold nodes, which sag 0.5 V below VCC at -40 C, so its bases are another 0.4 V
-* lower, flat.
+* At +10 dBm the input node peaks 1 V above its DC level, so cell 1 and D0 sit lower than the later stages. Cell 1's
+* base-collector junction passes 1 uA at 0.84 V forward at -40 C but at 0.67 V at 85 C, and at -40 C its VCE (VBE
+* of 0.86 V) bounds the drop instead, so the drop on acg grows with temperature: a scaled chain tail (PTAT) and a
+* bandgap sink share xracg, about 0.39 / 0.47 / 0.53 V at -40 / 27 / 85 C. D0's collectors sit on the fold nodes,
+* which sag to 0.5 V below VCC at -40 C, so its bases sit a further 0.4 V lower, flat.
 xracg vcc acg gnd rppd w=1u l=10.9u                 ; 2.9 kohm, 30 ns with the 10 pF
 xmsh acg biasn ssh gnd sg13_hv_nmos w=5.5u l=1u as=2.1p ad=2.1p ps=11.8u pd=11.8u   ; an eighth of a chain tail, 115 uA
 xrsh ssh gnd gnd rppd w=1u l=12u                    ; 3.2 kohm, eight times the tail's 400 ohm
