@@ -30,6 +30,9 @@ xcell4 stage stage c4p c4n biasn vcc 0 a0_cell
 xcell5 stage stage c5p c5n biasn vcc 0 a0_cell
 
 .control
+* The direct Newton iteration from zero bias can turn an npn13G2's self-heating node NaN with bcs models at 85 C,
+* and the fallbacks then fail too, so gmin stepping starts at once.
+option noopiter
 op
 let vb = v(biasn)
 let vc = v(vcc)
