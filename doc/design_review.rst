@@ -198,3 +198,114 @@ fix is not built yet say so.
        85 C with bcs HBT models trapezoidal runs stop on an npn13G2 self-heating NaN, and those runs use gear at
        10 ps (1.4 mV low in the review's convergence run).
      - every carrier run; `make convergence` (doc/convergence.md)
+
+Review of the third landing
+---------------------------
+
+The landed circuit was read again, and each case of a reviewer who hunted faults across the whole design by hand was
+run on the project's own benches at the operating points that the specification's ranges allow and the three
+locked corners do not reach. A second reviewer then read the planned fixes for collisions with the margins that
+exist. RV-14, RV-20, RV-22 and RV-23 to RV-25 belong to the drawing of the replica loop and the drawn cells' sign-off,
+and are not entered here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - RV-13
+     - At 85 C and 2.7 V the chain tails need BIASN near 2.27 V (tt) to 2.31 V (ss with bcs passives), above the
+       2.2 V up to which the error amplifier holds gain: copy gain -3.7 %, loop gain 2 dB at tt, and no settled
+       loop at ss with bcs passives. The locked corners pair 85 C with 3.6 V, so CI never saw it.
+     - serious
+     - The chain tails are 4.4 times their first width at unchanged degeneration (88 um in four fingers, the copy's
+       22 um in one), so BIASN stays at or below 1.80 V at 85 C and 2.7 V on every process and passive corner. The
+       error amplifier got wider fold sources, a re-split cascode bias and a larger lift for its output mirror's
+       cascode. Its output cascode keeps at least 0.19 V beyond saturation there and the loop at least 75.5 dB of DC
+       gain, and the worst corner turned out to be wcs passives, not bcs (schematic, nominal devices, commit
+       a7b2bcb). Gate filters stay above 55 MHz and the extracted A/0 cell reads 10.00 dB at tt.
+     - own rows copy_gain_hot_low, copy_gain_cold_high, ea_loop_gain_hot_low and ea_loop_gain_cold_high at every
+       locked corner; signoff/replica_box.toml (ss with bcs passives, 85 C, 2.7 V); tt_bcs_hot_low and
+       ss_bcs_hot_low in doc/crossings.md; `make trim-hot-low` (datasheet)
+   * - RV-15
+     - Start-up VCE reaches 1.56 V at ss, -40 C and 3.6 V, over the specification's 1.5 V.
+     - serious
+     - The cause is in the chain: the detector tails start before the fold sources' gate has come down, saturate the
+       detectors and draw 0.1 to 0.3 mA of base current from the stage inputs, which the stage bias line's pull-up
+       cannot supply. The stage bias hold now lasts until a slow copy of the fold gate turns on. The startup bench
+       reads at most 1.115 V at 35 of 36 points of the box (every process and passive corner at 2.7 and 3.6 V, -40
+       and 85 C, schematic, commit 84cfbfe), against 1.56 V before. The last point stopped on a time step and reads
+       1.078 V with reltol = 1e-4. Start-up takes up to 1651 ns.
+     - own row vce_ramp_high_supply (startup bench at 3.6 V at every locked corner); startup and enstep benches
+       in doc/crossings.md
+   * - RV-16
+     - The output folds back above +8 dBm (1.702 V at +8 and 1.649 V at +10 dBm at tt), which a power loop reads as
+       about +2 dBm.
+     - serious
+     - Probing confirmed the cause: D0's signal device reached 0.995 V forward across its base-collector junction at
+       +10 dBm (tt), and its I1 + I2 fell from 37.7 to 31.5 uA between +8 and +10 dBm (fast). The input node's DC
+       level now comes from VCC through 2.9 kohm with a scaled chain tail and a bandgap sink, 0.39 / 0.47 / 0.53 V
+       below VCC at -40 / 27 / 85 C, and D0 takes the input through 1 pF with its bases a further 0.4 V lower. A
+       junction counts as conducting above 1 uA (DC sweep of the device). At +10 dBm every junction on the input
+       node stays below that, cell 1's pair by 11 to 14 mV, the largest VCE is 1.44 V, and VOUT reads 1.581, 1.669
+       and 1.729 V at 0, +5 and +10 dBm at tt (chain bench, extracted cells, commit a426a1c).
+     - own row top_monotonic (chain bench, a short gear run at +5 and +10 dBm from the settled state, at least 10 mV
+       a step); datasheet, largest input
+   * - RV-17
+     - The stated CMP_REF range of 0.2 to 1.9 V is not available: the input PMOS leave saturation at low
+       references, and the tail runs out of headroom at high ones with 2.7 V.
+     - moderate
+     - Measured on the comparator bench at slow and fast with CMP_REF from 0.2 to 1.9 V: every decision is right
+       from 0.7 to 1.8 V at slow and from 0.9 to 1.8 V at fast, wherever the run finished. Decisions go wrong at 0.6
+       V and below at both corners and at 1.9 V at slow. Runs at 0.75 to 0.85 and 1.7 V at fast stopped with
+       "timestep too small" in the bench's bias mirror. The stated range is 0.9 to 1.8 V, and the trim uses 0.997 V.
+     - comparator block bench with the reference moved by `--at vr=...` (README, datasheet)
+   * - RV-18
+     - A cleared SLP bit's switch gate charges through 0.93 Mohm into about 0.55 pF, so R_F settles for about 1 us
+       after a slope code change, while the procedure waited 70 ns after every code change.
+     - moderate
+     - Measured on the outstep bench at 213 uA: clearing bit 5 (SLP 63 to 31) settles VOUT to 1 mV in 781, 1113 and
+       813 ns at tt, slow and fast, and setting it takes 68 to 79 ns. The trim procedure waits 2 us after the slope
+       code is applied, and the trim bench settles the circuit again with the new code before the search.
+     - outstep block bench (slp_settle_ns); trim bench
+   * - RV-19
+     - The output amplifier's phase margin was expected to fall with the chain's lighter summing node.
+     - checked, holds
+     - None. Run both ways, the bench's 1 pF is the worse case (61.4 against 62.2 degrees at tt, 58.4 against
+       55.4 at fast).
+     - outloop bench
+   * - RV-21
+     - A trim row at tt, 85 C and 2.7 V would add a 2,500 CPU-s run at the end of CI, since signoff starts own rows
+       after the locked ones.
+     - serious
+     - The trimmed reading at that point is a recorded make target (`make trim-hot-low`), and its cause, the
+       replica loop, is held by own rows on the short benches.
+     - `make trim-hot-low` (datasheet); the RV-13 rows
+   * - RV-26
+     - `at` moves only supply and temperature, so no row reaches ss with bcs passives, the worst case that RV-13
+       listed.
+     - moderate
+     - signoff/replica_box.toml holds the replica and ealoop rows at ss with bcs passives and HBT, 85 C and 2.7 V,
+       with the output cascode's drain-source voltage as a row of its own. The worst corner turned out to be wcs
+       passives, which the own rows reach through the slow corner.
+     - signoff/replica_box.toml, run by CI
+   * - RV-27
+     - Where trapezoidal integration stops, the 10 ps trapezoidal reference of the method check may not run.
+     - moderate
+     - The convergence bench takes trapezoidal integration at 10 ps as its reference and falls back to gear at 5 ps
+       where that stops. Every carrier run above 60 C or above 0 dBm uses gear at 10 ps. At tt, 85 C and 2.7 V
+       trapezoidal integration at 10 ps ran, at 30 ps it stopped at 103 ns on D5's middle device, and gear at 10 ps
+       read 0.89 mV below the reference.
+     - `make convergence-hot` (doc/convergence.md)
+   * - RV-28
+     - The fold nodes cannot rise above about VCC - 0.3 V while D0's base peaks near VCC + 0.65 V at +10 dBm, and
+       cell 1's pair on the same node reaches about +0.9 V across its base-collector junction.
+     - moderate
+     - D0's bases sit 0.4 V below the input node's DC level behind 1 pF. Cell 1 cannot take a flat shift, since its
+       forward base-collector voltage plus its largest VCE is about 2.1 V whatever its bias, so the input node's
+       drop below VCC grows with temperature instead (RV-16).
+     - own row top_monotonic; the chain bench prints top_vbc_max_v and top_vce_max_v

@@ -519,3 +519,78 @@ about 0.55 pF, so R_F settled for about a microsecond while the search ran: clea
 VOUT to 1 mV in 781 ns at tt and 1,113 ns at slow (outstep bench, 213 uA, schematic), while setting it takes 68 to
 77 ns. The trim procedure said that every reading waits 70 ns after a code change. Fix: the procedure waits 2 us
 after the slope code is applied, and the trim bench settles the circuit again with the new code before the search.
+
+## Replica loop out of range at 85 C and 2.7 V
+
+The loop makes I_T R_L follow V_T, so at 85 C the chain tails carry about 20 % more current while their mobility
+falls, and BIASN rose to 2.27 V at tt (2.31 V at ss with bcs passives), above the 2.2 V up to which the error
+amplifier held gain: copy gain -3.7 %, loop gain 2 dB (replica and ealoop benches at 85 C and 2.7 V, schematic).
+Tails 2.2 times wider at the same degeneration brought BIASN to 1.93 V at tt, but with wcs passives it still reached
+2.03 V at ss, where the output cascode's source sat at 2.09 V, so the cascode was in triode and the loop had 32.7 dB.
+wcs resistors raise the tails' degeneration drop and the drops of the amplifier's own bias resistors together, so
+wcs, not bcs, is the worst passive corner. Fix: the tails 4.4 times their first width (88 um in four fingers, the
+copy's 22 um in one), wider and shorter fold sources, a re-split cascode bias and a larger lift for the output
+mirror's cascode. Every process and passive corner at 85 C and 2.7 V now keeps 0.19 V or more beyond the cascode's
+saturation and 75.5 dB of loop gain (schematic, nominal devices, commit a7b2bcb).
+
+## Error amplifier's fold bias after its tails were widened
+
+Doubling the reference diode xmd and the tail sources while xmpbn, which shares their gate line nb, stayed at its
+old width lowered nb until the fold bias fell below the input pairs' 60 uA. BIASN then sat at 0.02 to 0.07 V with
+every device off, and the ealoop bench stopped on its settle check at every corner. Fix: xmpbn doubled with xmd, so
+it keeps its current density.
+
+## Gate filter below 50 MHz after the tails were widened
+
+The wider tail's gate capacitance put cell 1's gate filter at 44.7 MHz at ss with wcs passives and -40 C. Fix: a
+smaller filter capacitor (11.5 um square), 55.2 MHz at slow on the extracted cell. The filter capacitors are part of
+BIASN's dominant pole, so the loop's unity-gain frequency rose to 4.1 MHz at ff, bcs and -40 C, and the
+compensation capacitor went from 0.25 to 0.38 pF to bring it back under 4 MHz.
+
+## Extracted finger count of the wider tails
+
+The first wider tails were drawn with twice the fingers of the old ones (eight for the chain, two for the copy).
+The extraction keeps every finger as its own MOS, which added 25 devices to every whole-circuit run, about a tenth
+more CPU time a time point. Fix: the chain tail in four fingers of 22 um and the copy tail in one, the finger counts
+of the first tails. The extracted A/0 cell still reads 10.00 dB at tt.
+
+## Planted fault patch after the amplifier change
+
+The fold-resistor fault carries the amplifier's fold-source lines as context, so the new fold sources broke the
+patch, and the fault check would have failed in CI. The patch was made again against the new netlist with the same
+slip. It moves the copy's own gain by +4.7, +5.1 and +4.4 % at tt, slow and fast (schematic, by hand).
+
+## Start-up VCE of 1.56 V at ss, -40 C and 3.6 V
+
+While the chain starts, the detector tails run before the fold sources, whose gate of about 1700 um2 of PMOS is
+discharged by 40 uA. The fold nodes fall to about VCC - 1.2 V and the detectors saturate, and their bases draw 0.1
+to 0.3 mA from the stage inputs. The stage bias line, a 6.7 kohm pull-up with a follower that only sinks, had been
+released from its hold as soon as the PTAT core ran, so it sagged 0.64 V and cell 2's pair saw 1.56 V (startup bench
+at cold_high, schematic). Fix: the hold stays on until a copy of the fold gate, about six times slower per unit
+current, reaches a third of its current. The startup bench reads at most 1.115 V over the box, and start-up takes
+about 300 ns longer (1651 ns at the worst point). The lasting fix is the fold start-up order in the chain.
+
+A first attempt replaced the pull-up with a flipped-voltage follower. Nothing then held the line during the supply
+ramp, and it fell 1.1 V below VCC (1.61 V of VCE). A second trip circuit set a 1:1 sense device against a long
+pull-down on VCC, which won at 3.6 V and -40 C, so the hold never released and the settled stage bias was 0.10 V
+below VCC instead of 0.34 V. The trip now sinks from the bandgap line with a sense device eight times its diode.
+
+## Output fold-back above +8 dBm
+
+The input node swings 1 V peak at +10 dBm. D0's bases sat on it at VCC - 0.34 V while its collectors sat on the fold
+nodes, 0.3 to 0.58 V below VCC, so its signal device reached 0.9 to 1.0 V forward across its base-collector junction,
+which passes 1 uA at 0.75 V at 85 C (DC sweep of one device). The junction fed the I1 + I2 fold node, D0's I1 + I2
+fell from 37.7 to 31.5 uA between +8 and +10 dBm at fast, and VOUT fell by 53 mV from +8 to +10 dBm at tt. Cell 1's
+pair reached 0.78 V. A flat DC shift cannot serve cell 1, since its forward base-collector voltage plus its largest
+VCE is about 2.1 V whatever its bias, and at -40 C its VCE already sets the limit. Fix: the input node's DC level
+comes from VCC through 2.9 kohm with a scaled chain tail and a bandgap sink, 0.39, 0.47 and 0.53 V below VCC at -40,
+27 and 85 C, and D0 takes the input through 1 pF with its bases a further 0.4 V lower. VOUT now reads 1.581, 1.669
+and 1.729 V at 0, +5 and +10 dBm at tt (chain bench, extracted cells, commit a426a1c).
+
+## Replica loop operating point at ff, 85 C and 2.7 V
+
+After the tails went back to four fingers, the ealoop bench's operating point failed at ff with bcs models at 85 C
+and 2.7 V ("Transient op failed, timestep too small"), while the same bench had run there before. The direct Newton
+iteration from zero bias turns an npn13G2's self-heating node NaN with bcs models at 85 C, and gmin stepping, source
+stepping and the transient fallback then fail in turn. Fix: the bench skips the direct iteration and starts from
+gmin stepping (noopiter), which found BIASN at 1.619 V and 77.1 dB, the figures of the run before.
