@@ -15,11 +15,15 @@ Figures that only have a design target there are stretch rows, printed and gatin
 | hot_low | ff | bcs | bcs | 2.7 V | 85 C | 1.32 V |
 | slow_bcs_passives | ss | bcs | wcs | 2.7 V | -40 C | 1.08 V |
 | fast_wcs_passives | ff | wcs | bcs | 3.6 V | 85 C | 1.32 V |
+| tt_bcs_hot_low | tt | bcs | bcs | 2.7 V | 85 C | 1.32 V |
+| ss_bcs_hot_low | ss | bcs | bcs | 2.7 V | 85 C | 1.32 V |
 
 In the first two, VDD12 sits at its low end where VCC is high and at its high end where VCC is low, so the level
 shifters see the widest and the narrowest ratio of their two supplies. The two passive crossings keep the supply,
 temperature and VDD12 of the locked slow and fast corners and change only the resistors and capacitors, so any
-difference from those corners comes from the passives alone.
+difference from those corners comes from the passives alone. The last two put the typical and the slow process with
+bcs passives and HBT at 85 C and 2.7 V, where the replica loop needs its highest BIASN. They were added when the loop
+ran out of the error amplifier's range there, and only the replica loop's benches have been run at them.
 
 ## Benches
 
@@ -80,7 +84,46 @@ vce_ramp and off_without_logic_supply) are met at every crossing where the run f
 At slow_bcs_passives the startup run stopped, and its hand run meets them. The detector's sum flows out of the summing
 node, so its increments are negative.
 
-## What fails and why
+## Results on the circuit with the wider tails
+
+The error amplifier's range and the start-up order were mended after the table above was made (see the next section),
+and the benches that these changes touch were run again at the crossings. Every block is its schematic and every device
+nominal, as above. The replica loop's benches ran on commit a7b2bcb (the chain tail then in eight fingers; commit
+b7373d5 draws the same width in four, which moved the extracted ealoop figures at tt and slow by at most 0.15 deg of
+phase margin, 0.05 dB of loop gain and 0.5 MHz of gate filter), and the bias block's on commit 84cfbfe. The slow and fast columns come from the same benches at the
+locked corners with `--schematic`.
+
+| figure | limit | tt | slow | fast | cold_high | hot_low | slow_bcs_passives | fast_wcs_passives | tt_bcs_hot_low | ss_bcs_hot_low |
+|---|---|---|---|---|---|---|---|---|---|---|
+| a0cell.gain_db | 9.5 to 10.5 dB, at tt only | 10.09 | 9.77 | 10.31 | 9.79 | 10.30 | 9.78 | 10.34 | 10.30 | 10.30 |
+| ealoop.pm_deg | at least 50 deg | 74.4 | 73.9 | 74.7 | 73.8 | 74.9 | 72.3 | 77.4 | 75.0 | 75.1 |
+| ealoop.dc_gain_db | target 60 dB | 82.3 | 83.7 | 78.9 | 84.7 | 77.1 | 81.7 | 81.8 | 76.4 | 75.5 |
+| ealoop.biasn_v | | 1.546 | 1.462 | 1.610 | 1.455 | 1.619 | 1.431 | 1.658 | 1.684 | 1.747 |
+| ealoop.cascode_vds_v | | 1.258 | 0.704 | 1.533 | 1.611 | 0.626 | 0.830 | 1.388 | 0.563 | 0.503 |
+| ealoop.mirror_vds_v | | 1.130 | 1.017 | 1.225 | 1.008 | 1.235 | 1.053 | 1.199 | 1.301 | 1.366 |
+| ealoop.gate_filter_mhz | above 50 MHz | 85.5 | 56.6 | 133.6 | 57.1 | 131.8 | 101.0 | 75.1 | 133.1 | 134.3 |
+| replica.copy_gain_err_pct | -3 to 3 % | 0.06 | 0.05 | 0.00 | 0.08 | -0.08 | 0.06 | -0.02 | -0.05 | -0.02 |
+| replica.copy_vs_outer_tap_pct | | -0.02 | -0.02 | -0.05 | 0.00 | -0.13 | -0.02 | -0.07 | -0.10 | -0.07 |
+| replica.chain_cell_drift_db | target 0.03 dB | 0 | -0.019 | -0.013 | -0.022 | -0.016 | -0.022 | -0.011 | -0.015 | -0.015 |
+| startup.vce_max_v | at most 1.5 V | 1.013 | | | 1.105 | 0.986 | 1.097 | 0.977 | | |
+| startup.start_ns | at most 2000 ns | 1326 | | | 1291 | 1466 | 1403 | 1326 | | |
+| startup.idd_off_ua | at most 10 uA | 0.048 | | | 0.040 | 0.085 | 0.022 | 0.172 | | |
+| enstep.vce_max_v | at most 1.5 V | 1.012 | | | 1.173 | 0.986 | 1.097 | 0.990 | | |
+| enstep.vout_ns | target 700 ns | 476 | | | 570 | 448 | 554 | 543 | | |
+
+At 85 C and 2.7 V the replica loop was also run on every process with typical, bcs and wcs passives (a configuration
+of nine corners kept outside the project, same benches, commit a7b2bcb). The worst corner is ss with wcs passives:
+BIASN 1.799 V, output cascode 0.355 V from source to drain (0.19 V beyond saturation), 76.7 dB of loop gain, copy gain
++0.10 %. The own rows at 85 C and 2.7 V reach that point through the locked slow corner. The startup and enstep
+benches were also run over the box of every process and passive corner at 2.7 and 3.6 V and -40 and 85 C (36 points,
+commit 84cfbfe): the startup bench read at most 1.115 V of VCE and the enstep bench at most 1.173 V, with the stage
+bias never below its settled value. Two of those runs stopped with "timestep too small" (ff with bcs passives and HBT
+at -40 C, startup at 3.6 V and enstep at 2.7 V) and ran through with reltol = 1e-4 at 1.078 and 1.070 V
+(signoff/pending).
+
+## What failed and why
+
+The first two failures below are mended on the circuit with the wider tails (previous section).
 
 **Error amplifier at hot_low.** The replica loop's DC gain falls from about 75 dB to 17.7 dB. At the fast process and
 85 C the chain tails need BIASN at 2.19 V. At 2.7 V the source of the folded cascode's output PMOS sits at 2.22 V, so
