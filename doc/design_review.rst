@@ -298,8 +298,8 @@ and are not entered here yet.
      - moderate
      - The convergence bench takes trapezoidal integration at 10 ps as its reference and falls back to gear at 5 ps
        where that stops. Every carrier run above 60 C or above 0 dBm uses gear at 10 ps. At tt, 85 C and 2.7 V
-       trapezoidal integration at 10 ps ran, at 30 ps it stopped at 103 ns on D5's middle device, and gear at 10 ps
-       read 0.89 mV below the reference.
+       trapezoidal integration at 10 ps ran, at 30 ps it stopped at 100 ns on D5's middle device, and gear at 10 ps
+       read 0.93 mV below the reference (commit 7874dd4). The fast corner has not been checked yet.
      - `make convergence-hot` (doc/convergence.md)
    * - RV-28
      - The fold nodes cannot rise above about VCC - 0.3 V while D0's base peaks near VCC + 0.65 V at +10 dBm, and

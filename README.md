@@ -40,7 +40,8 @@ with the stock OpenROAD flow in `$FLOW_HOME`, KLayout's Python module in `$PYTHO
 | `make block-BENCH CORNER=slow` | one bench of benches/blocks.toml (det, comparator, outstep, icpedge, sar_cosim, enstep, chainlow) |
 | `make layout` | draws the copy cell, the A/0 cell and the divider into build/gds (part of `make check`) |
 | `make crossings` | the block benches at the crossings of process, passives, supply and temperature, a record kept outside CI |
-| `make convergence` | the -30 dBm reading under each integration method and step against trapezoidal integration at 10 ps, a record kept outside CI |
+| `make convergence` | the -30 dBm reading under each integration method and step against trapezoidal integration at 10 ps (gear at 5 ps where that stops), a record kept outside CI; `make convergence-hot` and `make convergence-fast` repeat it at tt, 85 C, 2.7 V and at the fast corner |
+| `make trim-hot-low` | the trim bench at tt with the codes found at 27 C and 3.3 V and the readings at 85 C and 2.7 V, a record kept outside CI |
 | `make probes` | rewrites the VCE probe list of the startup deck after an npn13G2 is added or moved |
 | `make flow` | trim_sar through the stock OpenROAD flow (also a bench of `make check`) |
 | `make records` | the model's transfer curve, conformance and frequency records at tt, slow and fast into doc/records, kept outside CI |
@@ -53,16 +54,16 @@ with the stock OpenROAD flow in `$FLOW_HOME`, KLayout's Python module in `$PYTHO
 
 | block | file | contents |
 |---|---|---|
-| A/0 cell | spice/a0_cell.sp | npn13G2 pair (Nx = 8), 250 ohm rppd loads, sg13_hv tail with 400 ohm degeneration and a gate RC to BIASN |
+| A/0 cell | spice/a0_cell.sp | npn13G2 pair (Nx = 8), 250 ohm rppd loads, 88 um sg13_hv tail with 400 ohm degeneration and a gate RC to BIASN |
 | detector | spice/det_cell.sp | full-wave G/0 cell, (I1 + I2) - I3 = I_D tanh^2(v/4V_T), I_D = 40 uA from 28 units of the chain's 1u/4u reference |
-| chain | spice/chain.sp | input network, five cells and a dummy stage, seven detectors, fold sources and the subtracting mirror |
+| chain | spice/chain.sp | input network with its own DC level (D0 behind 1 pF, lower still), five cells and a dummy stage, seven detectors, fold sources and the subtracting mirror |
 | copy cell | spice/copy_cell.sp | a quarter-current copy of the A/0 cell: 64 Nx = 1 instances a side in common centroid, loads of ten R_L units |
 | divider | spice/divider.sp | 61 rppd units, outer over inner 117/37 = 3.1622, inner tap about 60 mV at 100 uA |
-| error amplifier | spice/ea.sp | folded-cascode DDA with degenerated tails and fold sources, sg13_hv NMOS inputs of 840 um2 |
+| error amplifier | spice/ea.sp | folded-cascode DDA with degenerated tails and fold sources, sg13_hv NMOS inputs of 840 um2, output range up to 1.8 V of BIASN at 2.7 V |
 | replica | spice/replica.sp | divider, copy cell and error amplifier as the loop |
 | output amplifier | spice/outamp.sp | two-stage Miller op amp settling to 1 mV in 70 ns, R_F with the slope ladder, intercept ladder, temperature term |
 | comparator | spice/comparator.sp | cascoded PMOS preamplifier with rppd loads, StrongARM latch, hold |
-| bias | spice/bias.sp | PTAT core (8 against 24 instances at V_T ln 60), bandgap current whose product with an rppd resistor is flat, start-up and enable, the VCC - 0.35 V stage bias |
+| bias | spice/bias.sp | PTAT core (8 against 24 instances at V_T ln 60), bandgap current whose product with an rppd resistor is flat, start-up and enable, the VCC - 0.35 V stage bias, held at VCC until a copy of the chain's fold gate has turned on |
 | level shifters | spice/level_up.sp, spice/level_code.sp, spice/level_down.sp | EN and CMP_CLK (held low without VDD12), the ICP pins, CMP_OUT; the static SLP pins drive the slope switches directly |
 | top | spice/bosun_top.sp | all of the above |
 | trim logic | rtl/trim_sar.sv | successive approximation of the intercept code |
@@ -84,7 +85,7 @@ figure, the transfer curve and conformance over temperature, and the trim proced
 | EN | in | 1.2 V logic | enable; the part stays off while VDD12 is absent |
 | SLP[5:0] | in | 1.2 V logic | slope code, 0.75 to 1.25 of nominal R_F in steps of 0.79 %, 32 is nominal |
 | ICP[5:0] | in | 1.2 V logic | intercept code, about 5.7 mV (0.29 dB) a step, a higher code lowers VOUT |
-| CMP_REF | in | 0.2 to 1.9 V | reference from the tester |
+| CMP_REF | in | 0.9 to 1.8 V | reference from the tester |
 | CMP_CLK | in | 1.2 V logic | comparator strobe, decision on the rising edge |
 | CMP_OUT | out | 1.2 V logic | high when VOUT > CMP_REF |
 
@@ -95,11 +96,14 @@ The codes are found at 27 C and 3.3 V and then held over supply and temperature.
 | step | input | codes | action |
 |---|---|---|---|
 | 1 | -40 dBm, then -20 dBm | SLP = ICP = 32 | read VOUT twice, 100 ns a reading (the last 30 ns averaged) |
-| 2 | none | | SLP = 32 + round((20 mV/dB / s - 1) / 0.0079), s the measured slope |
+| 2 | none | | SLP = 32 + round((20 mV/dB / s - 1) / 0.0079), s the measured slope, then wait 2 us |
 | 3 | -30 dBm, CMP_REF = 0.9968 V | ICP by trim_sar | 6 bits at 20 MHz, 3 cycles a bit (strobe 100 ns after each code change) |
 
 CMP_REF sits half an intercept step below 1.000 V so the search rounds to the nearest code instead of truncating.
-The intercept after trim is judged as the zero crossing of the line through the -40 and -20 dBm readings, so a
+The wait after step 2 is needed because a cleared slope bit's switch gate charges through its 0.93 Mohm pull-up:
+clearing bit 5 settles VOUT to 1 mV in 0.78 to 1.11 us at tt, slow and fast (outstep block bench, schematic), while
+an intercept code step settles in 70 ns. The trim bench settles the circuit again with the new slope code before
+the search. The intercept after trim is judged as the zero crossing of the line through the -40 and -20 dBm readings, so a
 slope error counts in the intercept too.
 
 ## Layout
@@ -113,7 +117,7 @@ dummy at each end). The sizes come from the netlists in spice/, so a size change
 cell's DRC and LVS and simulate its row on the capacitance-only extraction, and every bench of signoff/bosun.toml
 uses the three extractions. The pictures are written by `$PYTHON_EXE layout/core.py build/gds --png doc`.
 
-| copy cell (129.8 x 101.6 um) | A/0 cell (43.7 x 28.8 um) |
+| copy cell (129.8 x 118.6 um) | A/0 cell (41.2 x 45.8 um) |
 |---|---|
 | ![copy cell](doc/layout_copy_cell.png) | ![A/0 cell](doc/layout_a0_cell.png) |
 
@@ -226,10 +230,15 @@ the carrier on and steps its level inside the run, 100 ns a level, each reading 
 .op of the whole circuit fails at the fast corner (npn13G2 self-heating), while the operating point with every node
 held at its `.ic` value converges everywhere.
 
-Carrier runs use trapezoidal integration at 30 ps. On the schematic before the blocks were rebuilt for speed, a
+Carrier runs use trapezoidal integration at 30 ps, and gear integration at 10 ps above 60 C or above 0 dBm, where
+trapezoidal integration at 30 ps stops (with bcs HBT models at 85 C on a self-heating NaN, with typical models at
+85 C and 2.7 V on D5's middle device, and at +10 dBm). The trim search is the only run with XSPICE devices (trim_sar
+through d_cosim), and ngspice then lowers trtol from 7 to 1, which made the search take 2.4 times the time points of
+a plain run. Its deck sets xtrtol = 7, and at the fast corner it then took 35,674 points instead of 86,135 with the
+same decisions and code (doc/failures.md). On the schematic before the blocks were rebuilt for speed, a
 200 ns run at typical from the settled state read 1.0014 V at -30 dBm with codes at 32, against 1.0031 V with
 trapezoidal integration at 10 ps (1.7 mV low). With bcs HBT models at 85 C the trapezoidal runs stopped on a NaN
-in an npn13G2's self-heating at 20 and 30 ps and with added damping, so those runs use gear at 10 ps. `make
+in an npn13G2's self-heating at 20 and 30 ps and with added damping. `make
 convergence` repeats the comparison on the whole circuit; on commit b3aa0da trapezoidal integration at 30 ps read
 1.12 mV and gear at 10 ps 1.10 mV below the trapezoidal 10 ps run at -30 dBm (doc/convergence.md, schematic). At 5 ns steps the
 ramp stopped now and then on an npn13G2 that starts from zero current, in the bias core or the copy cell, so it

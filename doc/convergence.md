@@ -48,3 +48,23 @@ array, Nx = 8 chain pair), schematic, in a clean worktree, 921 CPU-s in all.
 | gear | 30 ps | 0.8007 | 0.9986 | -11.29 mV | outside | 157 |
 
 Both choices stay within the rule at typical, trapezoidal integration at 30 ps now with 0.88 mV of margin.
+
+## Result at 85 C and 2.7 V
+
+Carrier runs above 60 C use gear integration at 10 ps, since trapezoidal integration at 30 ps stops there. `make
+convergence-hot` runs the same bench at tt with 85 C and 2.7 V. Its reference is trapezoidal integration at 10 ps,
+and where that stops the bench takes gear at 5 ps instead. It ran on commit 7874dd4 with the drawn cells extracted,
+1,392 CPU-s in all.
+
+| method | step | -30 dBm (V) | -30 dBm against trapezoidal at 10 ps | rule |
+|---|---|---|---|---|
+| trapezoidal | 10 ps | 1.0057 | reference | |
+| trapezoidal | 30 ps | stopped at 100 ns ("timestep too small" on D5's middle device xd5.xq3b) | | |
+| gear | 10 ps | 1.0048 | -0.93 mV | within 2 mV |
+| gear | 30 ps | 0.9985 | -7.20 mV | outside |
+
+Trapezoidal integration at 10 ps ran to the end here, so the fallback to gear at 5 ps was not needed. Gear at 10 ps,
+which the benches use at this point, meets the rule. A first run on commit b91d0e9, before the error amplifier's
+range was mended, gave the same picture (trapezoidal at 30 ps stopped at 103 ns on the same device, gear at 10 ps
+0.89 mV below trapezoidal at 10 ps). The check has not been run at the fast corner, where the benches also use gear
+at 10 ps and trapezoidal integration stops on the self-heating NaN (`make convergence-fast`).

@@ -46,7 +46,7 @@ the divider are drawn; every other block is a schematic with estimated wire load
 | EN | in | 1.2 V logic | enable; the part stays off while VDD12 is absent |
 | SLP[5:0] | in | 1.2 V logic | slope code, 0.75 to 1.25 of the nominal R_F in steps of 0.79 %, 32 is nominal |
 | ICP[5:0] | in | 1.2 V logic | intercept code, about 0.3 dB a step, a higher code lowers VOUT, 32 is nominal |
-| CMP_REF | in | 0.2 to 1.9 V | comparator reference from the tester |
+| CMP_REF | in | 0.9 to 1.8 V | comparator reference from the tester |
 | CMP_CLK | in | 1.2 V logic | comparator strobe, decision on the rising edge |
 | CMP_OUT | out | 1.2 V logic | high when VOUT is above CMP_REF |
 
@@ -83,6 +83,31 @@ from their capacitance-only extraction and the other blocks from their schematic
 
 Rows with no figure at slow or fast are judged at typical only. Every limit above is the specification's, except
 the two marked as own rows. The conformance and agreement rows come from the model bench, which runs at tt.
+
+## Operating box and largest input
+
+The three sign-off corners sample two vertices of the operating box, so the replica loop and the start-up are also
+held by rows at the other two: every locked corner's process at 85 C with 2.7 V and at -40 C with 3.6 V, and
+signoff/replica_box.toml at ss with bcs passives and HBT, 85 C and 2.7 V. The error amplifier's output sits highest
+at 85 C and 2.7 V, and there the worst process and passive corner (ss with wcs passives) keeps BIASN at 1.80 V, its
+output cascode 0.19 V beyond saturation and 76.7 dB of loop gain (ealoop bench, schematic, commit a7b2bcb).
+
+BOX_TABLE
+
+The trim bench was also run at tt with the codes found at 27 C and 3.3 V as always and the readings taken at 85 C
+and 2.7 V (`make trim-hot-low` on commit 7874dd4, extracted cells, gear integration at 10 ps for the readings at 85 C): the slope after trim is 20.08 mV/dB and the intercept error +0.51 dB,
+against 19.2 to 20.8 mV/dB and 1.5 dB. The codes found were SLP = 33 and ICP = 33, and before trim the slope at 27 C and 3.3 V was 19.88 mV/dB.
+
+The largest input is +10 dBm. Above 0 dBm the output keeps rising, so a power loop never reads a stronger carrier as
+a weaker one: TOP_TEXT No base-collector junction of an npn13G2 on the input node passes 1 uA at the peaks of a
++10 dBm carrier, which a DC sweep of each device puts at 0.67 to 0.84 V of forward bias for cell 1's pair and 0.75
+to 0.9 V for D0 between 85 and -40 C. Cell 1's pair keeps 11 to 14 mV of that margin at tt, slow and fast, since its
+forward base-collector voltage and its largest VCE add up to about 2.1 V whatever its bias. The input impedance is
+about 47 - j30 ohm at 2.4 GHz (hand AC run of the chain with its bias at tt, schematic).
+
+CMP_REF works from 0.9 to 1.8 V. The comparator bench made every decision right from 0.7 to 1.8 V at slow and from
+0.9 to 1.8 V at fast, while at 0.6 V and below the input PMOS leave saturation and decisions go wrong at both
+corners, and at 1.9 V with 2.7 V of supply the tail runs out of headroom (schematic). The trim uses 0.997 V.
 
 ## Transfer curve and conformance
 
@@ -127,12 +152,15 @@ the five levels that the specification compares stay within 4.0 mV. With the noi
 ## Trim procedure
 
 The codes are found once on the tester at 27 C and 3.3 V and then held over supply and temperature. Each reading
-waits 70 ns after a level or code change and averages VOUT over the next 30 ns.
+waits 70 ns after a level or intercept code change and averages VOUT over the next 30 ns. A slope code change needs
+2 us, since a cleared slope bit's switch gate charges through its 0.93 Mohm pull-up: clearing bit 5 (SLP 63 to 31)
+settles VOUT to 1 mV in 781, 1113 and 813 ns at tt, slow and fast, setting it in 68 to 79 ns (outstep block bench,
+schematic).
 
 | step | input | codes | action | time |
 |---|---|---|---|---|
 | 1 | -40 dBm, then -20 dBm | SLP = ICP = 32 | read VOUT at both levels | 100 ns a reading |
-| 2 | none | | SLP = 32 + round((20 mV/dB / s - 1) / 0.0079), where s is the slope of step 1 in mV/dB | |
+| 2 | none | | SLP = 32 + round((20 mV/dB / s - 1) / 0.0079), where s is the slope of step 1 in mV/dB | 2 us wait |
 | 3 | -30 dBm, CMP_REF = 0.9971 V | SLP from step 2 | pulse start of trim_sar, which sets ICP bit by bit | 6 bits at 20 MHz, 3 cycles a bit: 0.9 us |
 
 CMP_REF sits half an intercept step (2.9 mV) below 1.000 V, so the search rounds to the nearest code instead of
@@ -182,7 +210,7 @@ kit's DRC and LVS in signoff (CI run of commit 8ae4b8b). The copy cell holds its
 common-centroid array without dummy devices, the A/0 cell is mirror-symmetric, and the divider interleaves its
 inner and outer segments on a common centroid with a dummy unit at each end. The rest of the core is not drawn yet.
 
-| copy cell, 129.8 x 101.6 um | A/0 cell, 43.7 x 28.8 um |
+| copy cell, 129.8 x 118.6 um | A/0 cell, 41.2 x 45.8 um |
 |---|---|
 | ![copy cell](layout_copy_cell.png) | ![A/0 cell](layout_a0_cell.png) |
 
