@@ -252,7 +252,9 @@ and are not entered here yet.
        below VCC at -40 / 27 / 85 C, and D0 takes the input through 1 pF with its bases a further 0.4 V lower. A
        junction counts as conducting above 1 uA (DC sweep of the device). At +10 dBm every junction on the input
        node stays below that, cell 1's pair by 11 to 14 mV, the largest VCE is 1.44 V, and VOUT reads 1.581, 1.669
-       and 1.729 V at 0, +5 and +10 dBm at tt (chain bench, extracted cells, commit a426a1c).
+       and 1.729 V at 0, +5 and +10 dBm at tt (chain bench, extracted cells, commit a426a1c). On commit 7874dd4,
+       after the tails were widened again, cell 1's pair reads 0.75 to 0.87 V, over that line, since the input
+       node's sink was sized against the old tail (signoff/pending).
      - own row top_monotonic (chain bench, a short gear run at +5 and +10 dBm from the settled state, at least 10 mV
        a step); datasheet, largest input
    * - RV-17

@@ -154,58 +154,62 @@ conformance), and trim_sar reloading its settling counter one cycle short (caugh
 
 ## Results
 
-The figures below come from the run of .ci/run on a clean clone of commit 8ae4b8b, which ended in SIGNOFF PASS for
-signoff/bosun.toml and SIGNOFF OPEN for the three drawn cells' configurations, with the kit's corner models: tt (3.3 V, 27 C), slow (ss with wcs passives and HBT, 2.7 V, -40
-C) and fast (ff with bcs, 3.6 V, 85 C). The copy cell, the A/0 cells and the divider are simulated from their
-capacitance-only extraction (drawn by layout/core.py), every other block from its schematic. Rows the specification
-binds are marked with their limit, and signoff/pending gives the reason for every row that is missed.
+The figures below come from the run of .ci/run on a clean clone of commit 7874dd4 (shared/ beside it, an empty
+HOME), which ended in SIGNOFF PASS for signoff/bosun.toml and signoff/replica_box.toml and SIGNOFF OPEN for the three
+drawn cells' configurations, with the kit's corner models: tt (3.3 V, 27 C), slow (ss with wcs passives and HBT,
+2.7 V, -40 C) and fast (ff with bcs, 3.6 V, 85 C). The copy cell, the A/0 cells and the divider are simulated from
+their capacitance-only extraction (drawn by layout/core.py), every other block from its schematic. Rows the
+specification binds are marked with their limit, and signoff/pending gives the reason for every row that is missed.
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| main_tt, main | chain.step_dev_pct | 20 % at tt, 40 % | 3.79 | 3.94 | 5.95 |
-| vce | chain.vce_max_v | 1.5 V | 1.18 | 1.23 | 1.12 |
-| vce_start | enable.vce_max_v, -50 / -10 dBm | 1.5 V | 1.31 / 1.33 | 1.41 / 1.44 | 1.16 / 1.19 |
-| settle | enable.settle_ns, -50 / -10 dBm | 2000 ns | 467 / 474 | 590 / 601 | 444 / 465 |
-| slope | trim.slope_mv_db after trim | 19.2 to 20.8 | 20.00 | 19.66 | 20.11 |
-| intercept | trim.intercept_err_db after trim | +-1.5 dB | -0.15 | -0.47 | +0.35 |
-| intercept_untrimmed | trim.intercept_raw_db at 27 C, 3.3 V | reported | -0.59 | +1.27 | -2.21 |
+| main_tt, main | chain.step_dev_pct | 20 % at tt, 40 % | 3.91 | 4.09 | 5.85 |
+| vce | chain.vce_max_v | 1.5 V | 1.23 | 1.23 | 1.32 |
+| vce_start | enable.vce_max_v, -50 / -10 dBm | 1.5 V | 1.13 / 1.19 | 1.17 / 1.19 | 1.21 / 1.28 |
+| settle | enable.settle_ns, -50 / -10 dBm | 2000 ns | 550 / 596 | 603 / 659 | 497 / 562 |
+| slope | trim.slope_mv_db after trim | 19.2 to 20.8 | 20.05 | 19.73 | 20.15 |
+| intercept | trim.intercept_err_db after trim | +-1.5 dB | +0.21 | -0.08 | +0.40 |
+| intercept_untrimmed | trim.intercept_raw_db at 27 C, 3.3 V | reported | -0.52 | +1.36 | -2.15 |
 | copy_gain | replica.copy_gain_err_pct, the copy's own gain | +-3 % | +0.06 | +0.05 | -0.00 |
-| copy_gain_mismatch | replica, 30 samples a corner | +-3 % | -1.28 to +0.78 | -1.19 to +0.83 | -1.52 to +0.80 |
+| copy_gain_mismatch | replica, 30 samples a corner | +-3 % | -1.16 to +0.72 | -1.18 to +0.82 | -1.24 to +0.73 |
 | cell_gain | a0cell.gain_db at 2.4 GHz | 9.5 to 10.5 dB | 10.00 | | |
-| ea_phase_margin | ealoop.pm_deg | 50 deg | 77.4 | 77.0 | 77.5 |
+| ea_phase_margin | ealoop.pm_deg | 50 deg | 74.7 | 74.2 | 74.9 |
 | out_phase_margin | outloop.pm_deg | 50 deg | 62.2 | 67.5 | 55.4 |
-| idd | idd.idd_ma | 12 mA | 7.94 | | |
-| startup | startup.start_ns | 2000 ns | 1041 | 1162 | 1018 |
-| vce_ramp (own) | startup.vce_max_v | 1.5 V | 1.35 | 1.42 | 1.23 |
-| off_without_logic_supply (own) | startup.idd_off_ua | 10 uA | 0.04 | 0.02 | 0.16 |
-| vce_ramp_off (own) | enable.vce_ramp_off_v | 1.5 V | 1.08 | 1.09 | 0.98 |
+| idd | idd.idd_ma | 12 mA | 8.09 | | |
+| startup | startup.start_ns | 2000 ns | 1327 | 1463 | 1281 |
+| vce_ramp (own) | startup.vce_max_v | 1.5 V | 1.12 | 1.10 | 1.20 |
+| vce_ramp_high_supply (own) | startup.vce_max_v at 3.6 V | 1.5 V | 1.12 | 1.14 | 1.20 |
+| off_without_logic_supply (own) | startup.idd_off_ua | 10 uA | 0.05 | 0.03 | 0.14 |
+| vce_ramp_off (own) | enable.vce_ramp_off_v | 1.5 V | 1.02 | 1.13 | 0.86 |
+| copy_gain_hot_low, copy_gain_cold_high (own) | replica.copy_gain_err_pct at 85 C, 2.7 V / -40 C, 3.6 V | +-3 % | -0.01 / +0.01 | +0.10 / +0.08 | -0.08 / -0.04 |
+| ea_loop_gain_hot_low, ea_loop_gain_cold_high (own) | ealoop.dc_gain_db at 85 C, 2.7 V / -40 C, 3.6 V | 60 dB | 77.9 / 83.5 | 76.7 / 84.7 | 77.1 / 82.7 |
+| top_monotonic (own) | chain.top_rise_mv, 0 to +5 to +10 dBm | 10 mV | 59.4 | 38.3 | 74.9 |
 | noise_floor | noise.floor_dbm, a .noise estimate | reported | -63.5 | -63.7 | -63.4 |
 | conformance | model.range_db, on the model | 40 dB | 57 | | |
-| model_agreement | model.agree_mv, -50 to -10 dBm | 10 mV | 4.0 | | |
+| model_agreement | model.agree_mv, -50 to -10 dBm | 10 mV | 3.7 | | |
 | logic_bench, logic_reset | logic.failures, logic.x_after_reset | 0 | 0, 0 | | |
 | flow_setup, flow_hold | flow.setup_slack_ns, flow.hold_slack_ns, worst of slow and fast | 0 ns | 14.70, 0.138 | | |
 | flow_drc | flow.drc_violations | 0 | 0 | | |
 
-Every circuit figure is the same as in the CI run of commit a77dd79, the circuit being unchanged since. The
-datasheet, doc/datasheet.md, gathers these figures with their runs.
+signoff/replica_box.toml holds the replica loop at ss with bcs passives and HBT, 85 C and 2.7 V, which no locked
+corner reaches: copy gain -0.02 %, phase margin 75.3 deg, loop gain 75.5 dB and 0.50 V across the error amplifier's
+PMOS output cascode (row at least 0.31 V, its saturation voltage and 0.15 V), in the same CI run. The datasheet,
+doc/datasheet.md, gathers these figures with their runs.
 
 The drawn cells' own configurations (same CI run) pass DRC and LVS. Their rows are measured only on a bench whose
-blocks are all drawn, so the items on the extracted cell with the rest of the loop as schematic stand in: the copy
-cell's own gain over 30 samples reads -1.36 to +1.84 % at tt, slow and fast, the copy's gain with the extracted
-divider -0.94 to +1.32 %, and the extracted A/0 cell 9.50 to 10.28 dB over 27 of 30 samples at tt (one of them
-0.0003 dB under 9.5 dB), while the other 3 samples found no operating point in the a0cell bench.
+blocks are all drawn, so the items on the extracted cell with the rest of the loop as schematic stand in. The copy
+cell's and the divider's items are met, and the extracted A/0 cell reads 9.55 to 10.29 dB over 29 of 30 samples at
+tt, while sample 11 finds no operating point in the a0cell bench.
 
-The slope code found at 27 C and 3.3 V was 33, 29 and 37, and the intercept code 32, 31 and 33 at tt,
-slow and fast. After the 27 C trim the slope moves -1.7 % to the slow corner and about +0.6 % to the fast one, against
--7 % and +4 % before the detector tails and the bandgap current were rebuilt (doc/failures.md).
+The slope code found at 27 C and 3.3 V was 33, 29 and 37, and the intercept code 33, 32 and 33 at tt, slow and fast.
+The chain's readings at typical with both codes at 32 are 0.611, 0.805, 1.004, 1.203, 1.395 and 1.583 V from -50 to
+0 dBm, 1.670 and 1.729 V at +5 and +10 dBm, and 0.381 V with no input (chain bench in the same CI run).
 
-The chain's readings at typical with both codes at 32 are 0.611, 0.805, 1.003, 1.201, 1.394 and 1.581 V from -50 to
-0 dBm, and 0.381 V with no input (chain bench in the same CI run).
-
-Records outside CI, each on the schematic: `make block-chainlow` read 0.445 V at -60 dBm and 0.609 V at -50 dBm at
-typical (a step 18 % short of 200 mV, VCE at most 1.11 V; commit c323f78); the icpedge bench gives the ICP level
+Records outside CI: `make trim-hot-low` (the trim at tt read at 85 C and 2.7 V) gave 20.08 mV/dB and +0.51 dB on
+commit 7874dd4 (extracted cells); `make block-chainlow` read 0.445 V at -60 dBm and 0.609 V at -50 dBm at typical
+(a step 18 % short of 200 mV, VCE at most 1.11 V; commit c323f78, schematic); the icpedge bench gives the ICP level
 shifters edges of 0.2 to 1.5 ns into the ladder's MSB switch at tt, slow, fast and both supply crossings (commit
-7b6ad94); doc/crossings.md and doc/convergence.md hold the crossings and the integration check.
+7b6ad94); doc/crossings.md and doc/convergence.md hold the crossings and the integration checks.
 
 ## Simulation time
 

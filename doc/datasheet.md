@@ -92,17 +92,29 @@ signoff/replica_box.toml at ss with bcs passives and HBT, 85 C and 2.7 V. The er
 at 85 C and 2.7 V, and there the worst process and passive corner (ss with wcs passives) keeps BIASN at 1.80 V, its
 output cascode 0.19 V beyond saturation and 76.7 dB of loop gain (ealoop bench, schematic, commit a7b2bcb).
 
-BOX_TABLE
+| parameter | conditions | tt | slow | fast | limit | source |
+|---|---|---|---|---|---|---|
+| copy cell's own gain error | 85 C, 2.7 V / -40 C, 3.6 V | -0.01 / +0.01 % | +0.10 / +0.08 % | -0.08 / -0.04 % | +-3 % | replica bench, extracted cells |
+| replica loop DC gain | 85 C, 2.7 V / -40 C, 3.6 V | 77.9 / 83.5 dB | 76.7 / 84.7 dB | 77.1 / 82.7 dB | 60 dB (own rows) | ealoop bench, extracted cells |
+| largest npn13G2 VCE | VCC ramp to 3.6 V | 1.12 V | 1.14 V | 1.20 V | 1.5 V | startup bench, extracted cells |
+| VOUT at 0 / +5 / +10 dBm | codes 32 | 1.583 / 1.670 / 1.729 V | 1.565 / 1.644 / 1.682 V | 1.574 / 1.662 / 1.737 V | rising (own row, 10 mV a step) | chain bench, extracted cells |
+
+The figures come from the clean-clone CI run of commit 7874dd4. At ss with bcs passives and HBT, 85 C and 2.7 V
+(signoff/replica_box.toml, same run) the copy's own gain error is -0.02 % and the loop gain 75.5 dB.
 
 The trim bench was also run at tt with the codes found at 27 C and 3.3 V as always and the readings taken at 85 C
 and 2.7 V (`make trim-hot-low` on commit 7874dd4, extracted cells, gear integration at 10 ps for the readings at 85 C): the slope after trim is 20.08 mV/dB and the intercept error +0.51 dB,
 against 19.2 to 20.8 mV/dB and 1.5 dB. The codes found were SLP = 33 and ICP = 33, and before trim the slope at 27 C and 3.3 V was 19.88 mV/dB.
 
 The largest input is +10 dBm. Above 0 dBm the output keeps rising, so a power loop never reads a stronger carrier as
-a weaker one: TOP_TEXT No base-collector junction of an npn13G2 on the input node passes 1 uA at the peaks of a
-+10 dBm carrier, which a DC sweep of each device puts at 0.67 to 0.84 V of forward bias for cell 1's pair and 0.75
-to 0.9 V for D0 between 85 and -40 C. Cell 1's pair keeps 11 to 14 mV of that margin at tt, slow and fast, since its
-forward base-collector voltage and its largest VCE add up to about 2.1 V whatever its bias. The input impedance is
+a weaker one: VOUT reads 1.583, 1.670 and 1.729 V at 0, +5 and +10 dBm at tt, and rises by at least 38 mV a 5 dB step at
+every corner (table above). The base-collector junctions on the input node are meant to stay under 1 uA at the
+peaks of a +10 dBm carrier, which a DC sweep of each device puts at 0.67 to 0.84 V of forward bias for cell 1's pair
+and 0.75 to 0.9 V for D0 between 85 and -40 C. That held on the circuit where the input network was designed (cell 1
+at 0.74, 0.82 and 0.67 V at tt, slow and fast, commit a426a1c), but on commit 7874dd4 cell 1's pair reads 0.81, 0.87
+and 0.75 V (chain bench, top_vbc_max_v), over the line at every corner. The input node's bias sink is an eighth of a
+chain tail on BIASN, sized for the tail before it was widened to 88 um, so it now carries about half its current and
+the input node sits higher than designed. This is open in signoff/pending. The input impedance is
 about 47 - j30 ohm at 2.4 GHz (hand AC run of the chain with its bias at tt, schematic).
 
 CMP_REF works from 0.9 to 1.8 V. The comparator bench made every decision right from 0.7 to 1.8 V at slow and from

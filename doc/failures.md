@@ -594,3 +594,13 @@ and 2.7 V ("Transient op failed, timestep too small"), while the same bench had 
 iteration from zero bias turns an npn13G2's self-heating node NaN with bcs models at 85 C, and gmin stepping, source
 stepping and the transient fallback then fail in turn. Fix: the bench skips the direct iteration and starts from
 gmin stepping (noopiter), which found BIASN at 1.619 V and 77.1 dB, the figures of the run before.
+
+## Input node sink sized against the old tail
+
+The input node's bias sink (xmsh in spice/chain.sp) is an eighth of a chain tail on BIASN, so its current tracks the
+tails' with temperature. It was sized as an eighth of the 44 um tail while the tails were widened to 88 um at the same
+time in another part of the work, and the two were merged without a new run of the +10 dBm readings. At the lower
+BIASN of the wider tails the sink carries about half its 115 uA, the input node sits about 0.1 V higher than
+designed, and cell 1's pair reads 0.81, 0.87 and 0.75 V forward across its base-collector junction at +10 dBm at tt,
+slow and fast (clean-clone CI run of commit 7874dd4), over the 1 uA line, against 0.74, 0.82 and 0.67 V before the
+merge. VOUT still rises to +10 dBm. The fix, xmsh at 11 um, is listed in signoff/pending until it is run.
