@@ -215,14 +215,13 @@ shifters edges of 0.2 to 1.5 ns into the ladder's MSB switch at tt, slow, fast a
 
 The circuit has 128 npn13G2 in the copy array, 32 in the bias block and about 40 in the chain and detectors. Each
 npn13G2 costs about 13 us at every Newton iteration, so the array has 64 devices a side rather than 128, and no
-dummy devices. A carrier run costs about 0.7 CPU-s an RF nanosecond at typical, 0.95 at slow and 1.5 at fast, where
-gear integration at 10 ps is used (cpu_s of the chain benches in the CI run above). The trim search through d_cosim
-is the longest chain of runs (about 2000 to 2300 CPU-s a corner). The CI run of commit 8ae4b8b took 3950 s on eight
-cores and 20417 CPU-seconds (5.7 CPU-hours): inside the simulation budget's 6 CPU-hours, but over its 60 minutes
-and the 30 minutes the specification aims at (signoff/pending, doc/failures.md). The run of commit dfa6794, with
-the same benches, took 4225 s and 6.3 CPU-hours, since every run of it was about 10 % slower on the same host. The trim runs wait about 11 minutes
-for a core behind the chain and enable runs, and the planted model fault reruns the model bench once the rest is
-done. .ci/run prints both times at its end.
+dummy devices. Each whole-circuit carrier run takes about 6,700 time points for 200 ns with trapezoidal integration
+at 30 ps, and 20,000 with gear at 10 ps, which the fast corner's runs and the +5 / +10 dBm run of the chain bench use.
+The trim search takes 35,674 points at each corner since its deck puts back trtol = 7 (it took 86,135 before). The
+clean-clone CI run of commit 7874dd4 took 6128 s on eight cores and 32,870 CPU-s, but other simulations ran beside
+it on the same machine, and each time point cost about 1.75 times what the same run had cost earlier that day, so
+these figures overstate a run alone (signoff/pending, project:ci_time). The two enable runs at the fast corner
+(120,000 points each) end last. .ci/run prints both times at its end.
 
 ## Simulation method
 

@@ -52,7 +52,7 @@ the divider are drawn; every other block is a schematic with estimated wire load
 
 ## Electrical characteristics
 
-The figures come from the sign-off run of .ci/run on a clean clone of commit 8ae4b8b (SIGNOFF PASS for the whole
+The figures come from the sign-off run of .ci/run on a clean clone of commit 7874dd4 (SIGNOFF PASS for the whole
 circuit's configuration), simulated in ngspice on the kit's corner models: tt (3.3 V, 27 C), slow (ss with wcs passives and
 HBT, 2.7 V, -40 C) and fast (ff with bcs, 3.6 V, 85 C). The copy cell, the A/0 cells and the divider are simulated
 from their capacitance-only extraction and the other blocks from their schematics, so the source is given as
@@ -60,25 +60,25 @@ from their capacitance-only extraction and the other blocks from their schematic
 
 | parameter | conditions | tt | slow | fast | limit | source |
 |---|---|---|---|---|---|---|
-| slope after trim | -40 to -20 dBm, 2.4 GHz | 20.00 mV/dB | 19.66 mV/dB | 20.11 mV/dB | 19.2 to 20.8 | trim bench, extracted cells |
-| intercept error after trim | against -80 dBm | -0.15 dB | -0.47 dB | +0.35 dB | +-1.5 dB | trim bench, extracted cells |
-| intercept error before trim | codes 32, 27 C, 3.3 V | -0.59 dB | +1.27 dB | -2.21 dB | reported | trim bench, extracted cells |
-| trim codes found | SLP / ICP | 33 / 32 | 29 / 31 | 37 / 33 | | trim bench, extracted cells |
-| VOUT at -30 dBm | codes 32, untrimmed | 1.003 V | 0.987 V | 1.004 V | | chain bench, extracted cells |
-| worst 10 dB step | -50 to -10 dBm, against 200 mV, untrimmed | 3.8 % | 3.9 % | 6.0 % | 20 % at tt, 40 % | chain bench, extracted cells |
-| VOUT with no input | codes 32 | 0.381 V | 0.336 V | 0.416 V | | chain bench, extracted cells |
+| slope after trim | -40 to -20 dBm, 2.4 GHz | 20.05 mV/dB | 19.73 mV/dB | 20.15 mV/dB | 19.2 to 20.8 | trim bench, extracted cells |
+| intercept error after trim | against -80 dBm | +0.21 dB | -0.08 dB | +0.40 dB | +-1.5 dB | trim bench, extracted cells |
+| intercept error before trim | codes 32, 27 C, 3.3 V | -0.52 dB | +1.36 dB | -2.15 dB | reported | trim bench, extracted cells |
+| trim codes found | SLP / ICP | 33 / 33 | 29 / 32 | 37 / 33 | | trim bench, extracted cells |
+| VOUT at -30 dBm | codes 32, untrimmed | 1.004 V | 0.988 V | 1.005 V | | chain bench, extracted cells |
+| worst 10 dB step | -50 to -10 dBm, against 200 mV, untrimmed | 3.9 % | 4.1 % | 5.9 % | 20 % at tt, 40 % | chain bench, extracted cells |
+| VOUT with no input | codes 32 | 0.381 V | 0.336 V | 0.415 V | | chain bench, extracted cells |
 | log conformance range | within 1 dB, codes 32 | 57 dB | | | 40 dB | model bench, model |
-| model against transistors | -50 to -10 dBm, codes 32 | 4.0 mV | | | 10 mV | model bench, model and extracted cells |
+| model against transistors | -50 to -10 dBm, codes 32 | 3.7 mV | | | 10 mV | model bench, model and extracted cells |
 | input noise floor | .noise estimate, 10 MHz to 20 GHz over the chain gain | -63.5 dBm | -63.7 dBm | -63.4 dBm | reported | noise bench, extracted cells |
-| supply current | VCC, 0 dBm (no input: 7.89 mA) | 7.94 mA | | | 12 mA | idd bench, extracted cells |
-| supply current, off | VDD12 absent, EN driven | 0.04 uA | 0.02 uA | 0.16 uA | 10 uA (own row) | startup bench, extracted cells |
-| enable time | EN to VOUT within 1 dB, -50 / -10 dBm | 467 / 474 ns | 590 / 601 ns | 444 / 465 ns | 2000 ns | enable bench, extracted cells |
-| start-up time | VCC ramp in 1 us to bias within 5 % | 1041 ns | 1162 ns | 1018 ns | 2000 ns | startup bench, extracted cells |
-| largest npn13G2 VCE | -60 to 0 dBm / start-up / VCC ramp | 1.18 / 1.33 / 1.35 V | 1.23 / 1.44 / 1.42 V | 1.12 / 1.19 / 1.23 V | 1.5 V | chain, enable, startup benches |
+| supply current | VCC, 0 dBm | 8.09 mA | | | 12 mA | idd bench, extracted cells |
+| supply current, off | VDD12 absent, EN driven | 0.05 uA | 0.03 uA | 0.14 uA | 10 uA (own row) | startup bench, extracted cells |
+| enable time | EN to VOUT within 1 dB, -50 / -10 dBm | 550 / 596 ns | 603 / 659 ns | 497 / 562 ns | 2000 ns | enable bench, extracted cells |
+| start-up time | VCC ramp in 1 us to bias within 5 % | 1327 ns | 1463 ns | 1281 ns | 2000 ns | startup bench, extracted cells |
+| largest npn13G2 VCE | -50 to 0 dBm / enable / VCC ramp | 1.23 / 1.19 / 1.12 V | 1.23 / 1.19 / 1.10 V | 1.32 / 1.28 / 1.20 V | 1.5 V | chain, enable, startup benches |
 | copy cell's own gain error | input reversed at the held bias | +0.06 % | +0.05 % | -0.00 % | +-3 % | replica bench, extracted cells |
-| same, 30 mismatch samples | seeded | -1.28 to +0.78 % | -1.19 to +0.83 % | -1.52 to +0.80 % | +-3 % | replica bench, extracted cells |
+| same, 30 mismatch samples | seeded | -1.16 to +0.72 % | -1.18 to +0.82 % | -1.24 to +0.73 % | +-3 % | replica bench, extracted cells |
 | A/0 cell gain | 2.4 GHz, on the loop's bias | 10.00 dB | | | 9.5 to 10.5 dB | a0cell bench, extracted cells |
-| replica loop phase margin | | 77.4 deg | 77.0 deg | 77.5 deg | 50 deg | ealoop bench, schematic |
+| replica loop phase margin | | 74.7 deg | 74.2 deg | 74.9 deg | 50 deg | ealoop bench, schematic |
 | output amplifier phase margin | SLP 0 and 63, 10 kohm and 10 pF | 62.2 deg | 67.5 deg | 55.4 deg | 50 deg | outloop bench, schematic |
 
 Rows with no figure at slow or fast are judged at typical only. Every limit above is the specification's, except
@@ -231,9 +231,10 @@ inner and outer segments on a common centroid with a dummy unit at each end. The
 ## Open items
 
 Every figure that the specification binds and that is not met yet is listed in signoff/pending, which CI prints.
-At this release the whole circuit's configuration meets every row, and pending holds the rows of the drawn cells,
-which signoff judges only on a bench whose blocks are all drawn (their stand-in items on the extracted cells are met,
-but for one A/0 cell sample 0.0003 dB under 9.5 dB), together with our own open items: the error amplifier's output
-cascode at ff, 85 C and 2.7 V and the start-up VCE of 1.56 V at ss, -40 C and 3.6 V (both crossings outside the
-three sign-off corners, doc/crossings.md), the model's 11 mV at 0 dBm, and the intercept code's range of about
-+-9 dB. The slope's 1.5 % stretch row is missed at the slow corner (19.66 mV/dB); a stretch row gates nothing.
+At this release the whole circuit's configuration and the replica loop's own configuration meet every row, and
+pending holds the rows of the drawn cells, which signoff judges only on a bench whose blocks are all drawn (their
+stand-in items on the extracted cells are met, but for one A/0 cell sample with no operating point), together with
+our own open items. The main one is cell 1's base-collector junction at +10 dBm, which conducts at the carrier's
+peaks since the input node's bias sink was sized against the narrower tail. The others are the model's 11 mV at
+0 dBm, the intercept code's range of about +-9 dB, two crossings where a run stops on a time step at ff, bcs and
+-40 C, and the CI time.
