@@ -11,14 +11,16 @@ xcvstg vstg vcc cap_cmim w=36u l=36u                ; 2 pF, holds the stage bias
 * At +10 dBm the input node peaks 1 V above its DC level, so cell 1 and D0 sit lower than the later stages. Cell 1's
 * base-collector junction passes 1 uA at 0.84 V forward at -40 C but at 0.67 V at 85 C, and at -40 C its VCE (VBE
 * of 0.86 V) bounds the drop instead, so the drop on acg grows with temperature: a scaled chain tail (PTAT) and a
-* bandgap sink share xracg, about 0.39 / 0.47 / 0.53 V at -40 / 27 / 85 C. D0's collectors sit on the fold nodes,
-* which sag to 0.5 V below VCC at -40 C, so its bases sit a further 0.4 V lower, flat.
+* bandgap sink share xracg. With xmsh at an eighth of the 44 um tail it was sized against, the drop was 0.39 / 0.47 /
+* 0.53 V at -40 / 27 / 85 C. The tails are now 88 um, so xmsh is a sixteenth and carries about half its current,
+* and the drop is smaller than that (signoff/pending). D0's collectors sit on the fold nodes, which sag to 0.5 V
+* below VCC at -40 C, so its bases sit a further 0.4 V lower, flat.
 xracg vcc acg gnd rppd w=1u l=10.9u                 ; 2.9 kohm, 30 ns with the 10 pF
-xmsh acg biasn ssh gnd sg13_hv_nmos w=5.5u l=1u as=2.1p ad=2.1p ps=11.8u pd=11.8u   ; an eighth of a chain tail, 115 uA
-xrsh ssh gnd gnd rppd w=1u l=12u                    ; 3.2 kohm, eight times the tail's 400 ohm
+xmsh acg biasn ssh gnd sg13_hv_nmos w=5.5u l=1u as=2.1p ad=2.1p ps=11.8u pd=11.8u   ; a sixteenth of the 88 um tail, about half the 115 uA meant, by width
+xrsh ssh gnd gnd rppd w=1u l=12u                    ; 3.2 kohm, eight times the tail's 400 ohm (sized for 44 um)
 xrref0 acg ref0 gnd rppd w=1u l=38.2u               ; 10 kohm at 40 uA
 xmbg ref0 ibgdet sbg gnd sg13_hv_nmos w=1u l=4u m=28 as=0.38p ad=0.38p ps=2.76u pd=2.76u   ; a detector tail, 40 uA
-xrbg sbg gnd gnd rppd w=1u l=4.5u
+xrbg sbg gnd gnd rppd w=1u l=4.5u                   ; a detector tail's degeneration
 xcref0 ref0 acg cap_cmim w=36u l=36u                ; 2 pF, D0's reference base on the input's AC ground
 xcin0 in1 in0 cap_cmim w=26u l=26u                  ; 1 pF into D0's signal base, 66 ohm against the 2 kohm string
 xcta in1 top cap_cmim w=11.5u l=11.5u               ; -10 dB tap for Dtop with the capacitor below and Dtop's base
