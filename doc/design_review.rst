@@ -311,3 +311,9 @@ and are not entered here yet.
        forward base-collector voltage plus its largest VCE is about 2.1 V whatever its bias, so the input node's
        drop below VCC grows with temperature instead (RV-16).
      - own row top_monotonic; the chain bench prints top_vbc_max_v and top_vce_max_v
+   * - RV-29
+     - The datasheet and README left out conditions that a user needs to reproduce four rows.
+     - moderate
+     - The rows name the A/0 gain's nodes, the VCC edge rate, the enable's starting state and the output
+       amplifier's operating point.
+     - datasheet and README tables

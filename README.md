@@ -78,7 +78,7 @@ figure, the transfer curve and conformance over temperature, and the trim proced
 
 | port | direction | level | function |
 |---|---|---|---|
-| VCC, GND | supply | 2.7 to 3.6 V | analog supply |
+| VCC, GND | supply | 2.7 to 3.6 V, rising and falling in 1 us or longer | analog supply |
 | VDD12 | supply | 1.08 to 1.32 V | logic supply, level shifters only |
 | RFIN | in | -55 to 0 dBm from 50 ohm | AC coupled on chip, terminated in 50 ohm |
 | VOUT | out | 0.2 to 1.9 V | log output, load 10 kohm in parallel with 10 pF |
@@ -97,7 +97,7 @@ The codes are found at 27 C and 3.3 V and then held over supply and temperature.
 |---|---|---|---|
 | 1 | -40 dBm, then -20 dBm | SLP = ICP = 32 | read VOUT twice, 100 ns a reading (the last 30 ns averaged) |
 | 2 | none | | SLP = 32 + round((20 mV/dB / s - 1) / 0.0079), s the measured slope, then wait 2 us |
-| 3 | -30 dBm, CMP_REF = 0.9968 V | ICP by trim_sar | 6 bits at 20 MHz, 3 cycles a bit (strobe 100 ns after each code change) |
+| 3 | -30 dBm, CMP_REF = 0.9971 V | ICP by trim_sar | 6 bits at 20 MHz, 3 cycles a bit (strobe 100 ns after each code change) |
 
 CMP_REF sits half an intercept step below 1.000 V so the search rounds to the nearest code instead of truncating.
 The wait after step 2 is needed because a cleared slope bit's switch gate charges through its 0.93 Mohm pull-up:
@@ -166,15 +166,15 @@ specification binds are marked with their limit, and signoff/pending gives the r
 | main_tt, main | chain.step_dev_pct | 20 % at tt, 40 % | 3.91 | 4.09 | 5.85 |
 | vce | chain.vce_max_v | 1.5 V | 1.23 | 1.23 | 1.32 |
 | vce_start | enable.vce_max_v, -50 / -10 dBm | 1.5 V | 1.13 / 1.19 | 1.17 / 1.19 | 1.21 / 1.28 |
-| settle | enable.settle_ns, -50 / -10 dBm | 2000 ns | 550 / 596 | 603 / 659 | 497 / 562 |
+| settle | enable.settle_ns, -50 / -10 dBm, EN raised 0.6 us after a 0.3 us VCC ramp (a part held disabled for longer enables more slowly) | 2000 ns | 550 / 596 | 603 / 659 | 497 / 562 |
 | slope | trim.slope_mv_db after trim | 19.2 to 20.8 | 20.05 | 19.73 | 20.15 |
 | intercept | trim.intercept_err_db after trim | +-1.5 dB | +0.21 | -0.08 | +0.40 |
 | intercept_untrimmed | trim.intercept_raw_db at 27 C, 3.3 V | reported | -0.52 | +1.36 | -2.15 |
 | copy_gain | replica.copy_gain_err_pct, the copy's own gain | +-3 % | +0.06 | +0.05 | -0.00 |
 | copy_gain_mismatch | replica, 30 samples a corner | +-3 % | -1.16 to +0.72 | -1.18 to +0.82 | -1.24 to +0.73 |
-| cell_gain | a0cell.gain_db at 2.4 GHz | 9.5 to 10.5 dB | 10.00 | | |
+| cell_gain | a0cell.gain_db at 2.4 GHz, from the cell's input to the next stage's input, through the coupling capacitor | 9.5 to 10.5 dB | 10.00 | | |
 | ea_phase_margin | ealoop.pm_deg | 50 deg | 74.7 | 74.2 | 74.9 |
-| out_phase_margin | outloop.pm_deg | 50 deg | 62.2 | 67.5 | 55.4 |
+| out_phase_margin | outloop.pm_deg, 150 uA into the summing node (VOUT 1.1 to 1.3 V in a hand run of the deck on commit d85afca) | 50 deg | 62.2 | 67.5 | 55.4 |
 | idd | idd.idd_ma | 12 mA | 8.09 | | |
 | startup | startup.start_ns | 2000 ns | 1327 | 1463 | 1281 |
 | vce_ramp (own) | startup.vce_max_v | 1.5 V | 1.12 | 1.10 | 1.20 |

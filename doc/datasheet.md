@@ -39,7 +39,7 @@ the divider are drawn; every other block is a schematic with estimated wire load
 
 | port | direction | level | function |
 |---|---|---|---|
-| VCC, GND | supply | 2.7 to 3.6 V | analog supply |
+| VCC, GND | supply | 2.7 to 3.6 V, rising and falling in 1 us or longer | analog supply |
 | VDD12 | supply | 1.08 to 1.32 V | logic supply of the level shifters |
 | RFIN | in | -55 to 0 dBm from 50 ohm | AC coupled on chip and terminated in 50 ohm |
 | VOUT | out | 0.2 to 1.9 V | log output into 10 kohm in parallel with 10 pF |
@@ -72,17 +72,22 @@ from their capacitance-only extraction and the other blocks from their schematic
 | input noise floor | .noise estimate, 10 MHz to 20 GHz over the chain gain | -63.5 dBm | -63.7 dBm | -63.4 dBm | reported | noise bench, extracted cells |
 | supply current | VCC, 0 dBm | 8.09 mA | | | 12 mA | idd bench, extracted cells |
 | supply current, off | VDD12 absent, EN driven | 0.05 uA | 0.03 uA | 0.14 uA | 10 uA (own row) | startup bench, extracted cells |
-| enable time | EN to VOUT within 1 dB, -50 / -10 dBm | 550 / 596 ns | 603 / 659 ns | 497 / 562 ns | 2000 ns | enable bench, extracted cells |
+| enable time | EN to VOUT within 1 dB, -50 / -10 dBm, EN raised 0.6 us after a 0.3 us VCC ramp (a part held disabled for longer enables more slowly) | 550 / 596 ns | 603 / 659 ns | 497 / 562 ns | 2000 ns | enable bench, extracted cells |
 | start-up time | VCC ramp in 1 us to bias within 5 % | 1327 ns | 1463 ns | 1281 ns | 2000 ns | startup bench, extracted cells |
-| largest npn13G2 VCE | -50 to 0 dBm / enable / VCC ramp | 1.23 / 1.19 / 1.12 V | 1.23 / 1.19 / 1.10 V | 1.32 / 1.28 / 1.20 V | 1.5 V | chain, enable, startup benches |
+| largest npn13G2 VCE | -50 to 0 dBm / enable / VCC ramp in 1 us (a faster VCC edge can fail the 1.5 V limit) | 1.23 / 1.19 / 1.12 V | 1.23 / 1.19 / 1.10 V | 1.32 / 1.28 / 1.20 V | 1.5 V | chain, enable, startup benches |
 | copy cell's own gain error | input reversed at the held bias | +0.06 % | +0.05 % | -0.00 % | +-3 % | replica bench, extracted cells |
 | same, 30 mismatch samples | seeded | -1.16 to +0.72 % | -1.18 to +0.82 % | -1.24 to +0.73 % | +-3 % | replica bench, extracted cells |
-| A/0 cell gain | 2.4 GHz, on the loop's bias | 10.00 dB | | | 9.5 to 10.5 dB | a0cell bench, extracted cells |
+| A/0 cell gain | 2.4 GHz, on the loop's bias, from the cell's input to the next stage's input, through the coupling capacitor | 10.00 dB | | | 9.5 to 10.5 dB | a0cell bench, extracted cells |
 | replica loop phase margin | | 74.7 deg | 74.2 deg | 74.9 deg | 50 deg | ealoop bench, schematic |
-| output amplifier phase margin | SLP 0 and 63, 10 kohm and 10 pF | 62.2 deg | 67.5 deg | 55.4 deg | 50 deg | outloop bench, schematic |
+| output amplifier phase margin | SLP 0 and 63, 10 kohm and 10 pF, 150 uA into the summing node (VOUT 1.1 to 1.3 V) | 62.2 deg | 67.5 deg | 55.4 deg | 50 deg | outloop bench, schematic |
 
 Rows with no figure at slow or fast are judged at typical only. Every limit above is the specification's, except
 the two marked as own rows. The conformance and agreement rows come from the model bench, which runs at tt.
+
+The A/0 cell gain is the stage gain that spaces the detector taps, so the a0cell bench reads it at the next stage's
+input. The cell's own output over its input is higher by the coupling loss. The output amplifier's loop is read at
+the operating point that 150 uA of detector current sets, where VOUT sits at 1.11 to 1.32 V over the three corners
+and both slope codes (outloop deck run by hand on commit d85afca with that point printed, schematic).
 
 ## Operating box and largest input
 
