@@ -564,6 +564,18 @@ def draw_copy_cell():
     sheet.vwire("Metal1", jog_x, rail_y, ground_end.top)
     for i in (0, COPY_COLUMNS + 1):
         sheet.substrate_tie(grid[i, 0].pin("b").center().x, rail_y)
+
+    # A tie on each side of the tail at its mid-height, strapped to the rail outside the degeneration row. The tail
+    # stands on end far from the corner ties; these keep every part of its active area within the kit's 20 um of a
+    # substrate tie (rule LU.b).
+    row_left = row_x + unit.bbox.left
+    row_right = row_x + (len(degeneration_row) - 1) * pitch + unit.bbox.right
+    tie_y = tail["bbox"].center().y
+    right_x = jog_x if ground_end.center().x > centre else row_right + 1.5
+    for tie_x, strap_x in ((tail["bbox"].left - 1.5, row_left - 1.5), (tail["bbox"].right + 1.5, right_x)):
+        sheet.substrate_tie(tie_x, tie_y)
+        sheet.hwire("Metal1", min(tie_x, strap_x) - 0.25, max(tie_x, strap_x) + 0.25, tie_y)
+        sheet.vwire("Metal1", strap_x, rail_y, tie_y)
     sheet.label("gnd", "Metal1", ground)
     check_ports(sheet, ports)
     return sheet

@@ -110,7 +110,8 @@ slope error counts in the intercept too.
 
 layout/core.py draws three cells of the core from the kit's PCells with KLayout: the copy cell (its 128 pair devices
 in a 16 by 8 common-centroid array, one side a row in the order ABBABAAB so that each side has one edge row, the
-load strings above and the tail below; it has no dummy devices, see signoff/pending), one A/0 cell (pair and loads
+load strings above and the tail below, substrate ties on both sides of the tail and at both ends of the ground rail;
+it has no dummy devices, see signoff/pending), one A/0 cell (pair and loads
 mirror-symmetric) and the divider (units in one row, inner and outer segments interleaved on a common centroid, a
 dummy at each end). The sizes come from the netlists in spice/, so a size change there needs no edit of the script.
 `make layout` writes build/gds; signoff/copy_cell.toml, signoff/a0_cell.toml and signoff/divider.toml check each

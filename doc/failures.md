@@ -612,3 +612,15 @@ Moving CMP_REF on the comparator block bench (`--at vr=...`), the fast corner's 
 wrong decision. The node belongs to the bench's current mirror, which stands in for the bias block's output, so the
 stop is the bench's numerics and not the comparator. It is not mended: those points are left out of the stated
 CMP_REF range of 0.9 to 1.8 V, and the stops belong with project:comparator_mismatch in signoff/pending.
+
+## Copy cell's tail beyond the latch-up distance
+
+The copy cell's only substrate ties outside its transistor array sat at the two ends of the ground rail, about 60 um
+from the tail device, whose 22 um channel stands on end below the array. The lower 13 um of the tail's N+ active lay
+more than the kit's 20 um from any tie (rule LU.b, "any portion of N+Activ"); its upper end is within 20 um of the
+ties of the array. Fix: a tie on each side of the tail at its mid-height, strapped to the ground rail in Metal1
+outside the degeneration row. Every part of the cell's N+ active is now within 20 um of a tie, measured on the layout
+that `make layout` writes (a one-off KLayout region run, not committed). The cell still passes DRC, LVS and
+extraction (`signoff run signoff/copy_cell.toml --only drc,lvs,pex`) and meets its copy-gain row at tt with the
+extracted cell in the schematic loop (`signoff sim signoff/copy_cell.toml replica --corner tt`, 30 samples, -1.06 to
++1.49 % against -3 to +3 %).
