@@ -567,7 +567,8 @@ def draw_copy_cell():
 
     # A tie on each side of the tail at its mid-height, strapped to the rail outside the degeneration row. The tail
     # stands on end far from the corner ties; these keep every part of its active area within the kit's 20 um of a
-    # substrate tie (rule LU.b).
+    # substrate tie (rule LU.b). One tie a side reaches both ends of the tail while its channel is under about 38 um
+    # wide (22 um now). Ties and straps keep the 1.5 um from the device boxes that the A/0 cell's tie keeps.
     row_left = row_x + unit.bbox.left
     row_right = row_x + (len(degeneration_row) - 1) * pitch + unit.bbox.right
     tie_y = tail["bbox"].center().y

@@ -616,7 +616,7 @@ CMP_REF range of 0.9 to 1.8 V, and the stops belong with project:comparator_mism
 ## Copy cell's tail beyond the latch-up distance
 
 The copy cell's only substrate ties outside its transistor array sat at the two ends of the ground rail, about 60 um
-from the tail device, whose 22 um channel stands on end below the array. The lower 13 um of the tail's N+ active lay
+from the tail device, whose 22 um wide channel stands on end below the array. The lower 13 um of the tail's N+ active lay
 more than the kit's 20 um from any tie (rule LU.b, "any portion of N+Activ"); its upper end is within 20 um of the
 ties of the array. Fix: a tie on each side of the tail at its mid-height, strapped to the ground rail in Metal1
 outside the degeneration row. Every part of the cell's N+ active is now within 20 um of a tie, measured on the layout
@@ -624,3 +624,13 @@ that `make layout` writes (a one-off KLayout region run, not committed). The cel
 extraction (`signoff run signoff/copy_cell.toml --only drc,lvs,pex`) and meets its copy-gain row at tt with the
 extracted cell in the schematic loop (`signoff sim signoff/copy_cell.toml replica --corner tt`, 30 samples, -1.06 to
 +1.49 % against -3 to +3 %).
+
+## Trim search in a checkout path with a capital letter
+
+benches/trim.py writes the absolute path of build/trim_sar_bench.vvp into the d_cosim model line, and ngspice
+lowercases it. In a clean clone under /tmp/ci.AFa2 (commit 64d2707) Icarus was handed /tmp/ci.afa2/... and found no
+file; d_cosim warned of 4/0 inputs and 8/0 outputs, the search made no decision, tt and fast failed on the strobe1
+measure, and slow hung in ivlng with both threads waiting until the run was stopped. A ten-line deck in /tmp/CaseT
+showed the same lowercasing. The bench fails rather than passing, but it fails for the path and not the circuit. It is
+not mended: the likely fix is a path relative to the run folder, where ngspice runs. Until then CI is run from a
+lower-case path, and the defect stands as project:cosim_path in signoff/pending.
